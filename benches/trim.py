@@ -1,0 +1,140 @@
+"""Trim of the outer paths: mid-code run, model solve, trimmed run, one refine where needed."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from benches.session import ROOT, Session, SimulationError, log, resolved, write_deck  # noqa: E402
+from model.bins import BinPlan  # noqa: E402
+from model.chain import VECTORS, ChainRun  # noqa: E402
+from model.measure import worst  # noqa: E402
+from model.trim import MID_CODE, refine, rejection_db, solve, step_sensitivity  # noqa: E402
+from model.waveform import read_wrdata  # noqa: E402
+
+PLAN = BinPlan()
+WEIGHT_SUM = 17 + 12 * np.sqrt(2)
+EARLY_STEP = step_sensitivity(-45, WEIGHT_SUM)
+LATE_STEP = step_sensitivity(45, WEIGHT_SUM)
+REFINE_BELOW_DB = 50.0
+TRIM_SOURCES = {("i", "early"): "vtie", ("i", "late"): "vtil", ("q", "early"): "vtqe", ("q", "late"): "vtql"}
+OUTPUTS = {"i": "vi", "q": "vq"}
+
+# loaded TIA beside the chain for the IF phase at the tone bins, because the LO of the
+# chain itself has no defined state in an operating point
+IF_PROBE = """
+.include {root}/benches/tia_load.sp
+XIFLOAD VDD VDD if_inp if_inn if_outp if_outn tia_load
+IIFPROBE if_inn if_inp dc 0 ac 1
+"""
+
+
+def if_phases(session):
+    """Phase in degrees of each TIA's transimpedance at the wanted and third-harmonic bins."""
+    phases = {"i": [], "q": []}
+    for if_bin in (PLAN.wanted, PLAN.third):
+        frequency = if_bin * PLAN.bin_hz
+        session.run(f"ac lin 1 {frequency} {frequency}", "let phase = cph(v(if_outp) - v(if_outn)) * 180 / pi")
+        value = session.value("phase")
+        phases["i"].append(value)
+        phases["q"].append(value)
+        session.run("destroy all")
+    return {quadrature: tuple(values) for quadrature, values in phases.items()}
+
+
+def chain_run(session, folder, tag):
+    session.run("set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) v(vdd) i(vdd)",
+                "tran 2p 223.5n 0 10p",
+                "let vi = v(ip) - v(in)", "let vq = v(qp) - v(qn)", "let vrf = v(rfp) - v(rfn)",
+                "let psupply = -v(vdd) * i(vdd)", f"wrdata {tag}.txt {' '.join(VECTORS)}", "destroy all")
+    run_time, vectors = read_wrdata(folder / f"{tag}.txt", VECTORS)
+    return ChainRun(run_time, vectors)
+
+
+def apply_codes(session, codes, vdd):
+    commands = []
+    for key, code in codes.items():
+        for bit in range(5):
+            level = vdd if (code >> bit) & 1 else 0.0
+            commands.append(f"alter {TRIM_SOURCES[key]}{bit} dc={level}")
+    session.run(*commands)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    body = resolved("benches/chain_circuit.sp") + IF_PROBE.format(root=ROOT) + "\n.options method=gear rshunt=1e12\n"
+    deck = write_deck(folder, "trim", body)
+    session = Session(deck, folder)
+    started = time.process_time()
+    try:
+        phases = if_phases(session)
+        log(f"trim: IF phases {phases}")
+
+        log("trim: chain run at mid-code")
+        codes = {key: MID_CODE for key in TRIM_SOURCES}
+        runs = [chain_run(session, folder, "midcode")]
+        before = {q: runs[0].residual(OUTPUTS[q], phases[q]) for q in OUTPUTS}
+
+        # solve each quadrature on its own two axes
+        clipped = False
+        for quadrature, value in before.items():
+            result = solve(value, EARLY_STEP, LATE_STEP)
+            clipped |= result.clipped
+            codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
+            log(f"trim: {quadrature} residual {rejection_db(value):.1f} dB -> codes {result.early} {result.late}")
+        apply_codes(session, codes, vdd)
+        runs.append(chain_run(session, folder, "trimmed"))
+        after = {q: runs[1].residual(OUTPUTS[q], phases[q]) for q in OUTPUTS}
+
+        # refine by one secant step where the first step left HR3 under 50 dB
+        weak = [q for q in OUTPUTS if runs[-1].hr_db(OUTPUTS[q], "third") < REFINE_BELOW_DB]
+        for quadrature in weak:
+            first = (codes[quadrature, "early"], codes[quadrature, "late"])
+            result, factor = refine(before[quadrature], after[quadrature], first, EARLY_STEP, LATE_STEP)
+            clipped |= result.clipped
+            codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
+            log(f"trim: refine {quadrature}, frame factor {abs(factor):.2f} at {np.degrees(np.angle(factor)):.0f} deg"
+                f" -> codes {result.early} {result.late}")
+        if weak:
+            apply_codes(session, codes, vdd)
+            runs.append(chain_run(session, folder, "refined"))
+    finally:
+        session.close()
+
+    pre, post = runs[0], runs[-1]
+    figures = {
+        "hr3_pre_i_db": pre.hr_db("vi", "third"),
+        "hr3_pre_q_db": pre.hr_db("vq", "third"),
+        "hr5_pre_i_db": pre.hr_db("vi", "fifth"),
+        "hr5_pre_q_db": pre.hr_db("vq", "fifth"),
+        "hr3_post_i_db": post.hr_db("vi", "third"),
+        "hr3_post_q_db": post.hr_db("vq", "third"),
+    }
+    figures["hr3_pre_db"] = worst(figures["hr3_pre_i_db"], figures["hr3_pre_q_db"])
+    figures["hr5_pre_db"] = worst(figures["hr5_pre_i_db"], figures["hr5_pre_q_db"])
+    figures["hr3_post_db"] = worst(figures["hr3_post_i_db"], figures["hr3_post_q_db"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    for (quadrature, side), code in codes.items():
+        print(f"code_{quadrature}_{side} = {code}")
+    print(f"trim_clipped = {int(clipped)}")
+    print(f"chain_runs = {len(runs)}")
+    print(f"trim_cpu_s = {time.process_time() - started + child_cpu():.1f}")
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,25 @@
+* Cherm TIA feedback network
+.subckt cherm_tia_net INP INN OUTP OUTN CMS VSS
+
+* feedback resistors, 2 kohm, same width as the bias reference resistor
+XRFP INP OUTN VSS rppd w=1u l=7.6u b=0
+XRFN INN OUTP VSS rppd w=1u l=7.6u b=0
+
+* feedback capacitors, 0.7 pF for a 114 MHz corner and the loop's phase lead
+XCFP INP OUTN cap_cmim w=21.6u l=21.6u
+XCFN INN OUTP cap_cmim w=21.6u l=21.6u
+
+* input shunt, 2.5 pF per side against the LO-rate current
+XCSP INP VSS cap_cmim w=40.8u l=40.8u
+XCSN INN VSS cap_cmim w=40.8u l=40.8u
+
+* output common-mode sense, 80 kohm each
+* Tie the sense node to the inputs as well (13 kohm each), so it reads the full
+* output common mode at DC but a fraction of it where the shunt holds the
+* inputs still. That scales down the common-mode loop, which has no shunt in
+* its path, to the crossover of the differential loop.
+XRSP OUTP CMS VSS rppd w=0.5u l=154u b=0
+XRSN OUTN CMS VSS rppd w=0.5u l=154u b=0
+XRTP INP CMS VSS rppd w=0.5u l=25u b=0
+XRTN INN CMS VSS rppd w=0.5u l=25u b=0
+.ends cherm_tia_net

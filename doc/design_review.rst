@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again by reading the plan and the
+specification after the first review. Each row gives the failing case in short, how severe it
+is, the fix that the design carries, and the test or run of this project that covers it. Rows
+DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
+the bin plan was coded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 28 21
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - About 38 chain runs at 4 CPU-minutes each make the trim alone take 24 of the 30 CI minutes.
+     - blocker
+     - Chain transient held to 3 CPU-minutes. The trim makes two runs per sample and a third only
+       under 50 dB. Faults aim at short benches.
+     - ``chain`` deck prints ngspice's CPU time in its log, ``trim`` prints ``trim_cpu_s`` and
+       ``chain_runs``. The README records both from the CI run.
+   * - DR2
+     - The measured H3/H1 turns with the LO delay from CLK (37.8 degrees for 150 ps) and by 90
+       degrees per clock slipped at reset release, so a trim in a wrong frame makes HR3 worse.
+     - major
+     - The residual is referred to the cube of the wanted tone's unit phasor, with the RF phasors
+       at the pins divided out, and the TIA's IF phase between the bins taken from an ``.ac`` run
+       in the same session. A secant step refines the frame.
+     - ``tests/test_trim.py``: an LO delayed by 150 ps or by one clock gives the same codes on I
+       and on Q. ``benches/trim.py`` reads the IF phases before the first chain run.
+   * - DR3
+     - With a 40 MHz IF corner the high IF bins lose up to 3 dB at wcs, so a wanted tone on bin 6
+       misses the gain row and HR reads high.
+     - major
+     - Wanted tone on bin 2, harmonics on bins 3 and 5. IF corner of 100 MHz or more.
+     - ``tia_ac`` prints the IF response at bins 2, 3 and 5.
+   * - DR4
+     - A 10 pF input shunt drops the TIA loop gain at bin 5 to 6 dB.
+     - major
+     - Shunt and GBW sized together, loop gain above 10 dB at 27.3 MHz with the shunt in place.
+     - ``tia_loop`` prints ``dm_lg_27m_db`` beside both phase margins.
+   * - DR5
+     - A 6-finger unit reaches only 2.5 units of trim, so a sample just above 30 dB before trim ends
+       near 43 dB.
+     - minor
+     - Unit slice of 5 fingers, reach of -3.2 and +3.0 units in 0.2-unit steps. A clipped code sets
+       a flag.
+     - ``tests/test_trim.py``: a residual at the 30 dB limit on either axis trims past 50 dB, and a
+       clipped code is flagged. ``trim`` prints ``trim_clipped``.
+   * - DR6
+     - Half of the 16 power-up states of a plain Johnson counter run an invalid cycle that costs
+       7.7 dB of gain while HR and IRR look normal.
+     - minor
+     - First stage takes D0 = NOR(Q3, Q2 AND NOT Q1). RST stays.
+     - ``lo_recovery`` starts the counter in 0100 and checks the valid sequence within five
+       clocks.
+   * - DR7
+     - A start-up branch that never turns off holds the reference 10 to 30% high while the
+       start-up row still passes.
+     - minor
+     - Start-up time counts only once the branch carries under 1% of the reference current.
+     - ``startup`` prints the branch current at the end.
+   * - DR8
+     - The transconductor noise term is 3 gamma for the pseudo-differential pair, not 1.6.
+     - minor
+     - Noise budget of 10 dB designed.
+     - ``noise`` prints each contribution relative to the source.
+   * - DR9
+     - A minimum-size finger has a current sigma near 13%, so trim steps of different slices
+       disagree and the 200-draw worst case falls near 51 dB.
+     - minor
+     - The PMOS that sets each finger's current is 0.3 um wide at gm/I near 5.
+     - The 200-draw model bench is not built yet and is listed in ``signoff/pending``.
+   * - DR10
+     - With Q clocked after I, the wanted tone leaves I + jQ at the negative bin, so reading the
+       larger side hides a swapped phase.
+     - minor
+     - IRR is read from z = I - jQ at the wanted bin.
+     - ``tests/test_measure.py``: Q lagging reads high, Q leading and I swapped with Q read low.
+   * - DR11
+     - With bins (2, 6, 4) the TIA's third harmonic of the wanted tone lands on bin 6 and
+       f1 + f3 - f5 on bin 4.
+     - minor
+     - Bins (2, 3, 5).
+     - ``tests/test_bins.py`` finds no odd-order product on a tone bin, and catches the old plan.
+   * - DR12
+     - At ss_cold a start-up branch that never conducts leaves the reference at leakage. A bench
+       that compares the current with the end of its own ramp reads a start within 0.1 us.
+     - major
+     - The target is the reference current of the conducting operating point solved at the same
+       corner in the same deck, checked against the design value. No settling within 1% of it
+       prints a failing start-up time.
+     - ``startup`` prints ``iref_op_ua`` beside ``iref_end_ua``.
+   * - DR13
+     - The serial trim register has no defined frame, bit order, update rule or reset, so a driver
+       that shifts LSB first turns mid-code 10000 into 00001 and HR3 falls to about 30.6 dB.
+     - major
+     - Port table and 20-bit frame given in the README (MSB first, words I early, I late, Q early,
+       Q late), all outputs updated together on the load strobe, reset values and divider reset
+       stated.
+     - Not built yet. The logic and its bench are listed in ``signoff/pending``.
+   * - DR14
+     - Bins 2, 3 and 5 sum pairwise onto each other (2 + 3 = 5, 5 - 2 = 3, 5 - 3 = 2), so every
+       second-order product of two tones lands on the third tone's bin.
+     - minor
+     - None in the bin plan. The chain is fully differential, so second-order products are held
+       down by its symmetry, and the harmonic tones reach the IF some 70 dB below the wanted one.
+     - ``tests/test_bins.py`` lists exactly these three collisions, so a change of plan shows.

@@ -1,0 +1,1 @@
+"""Cherm behavioural model and measurement code."""

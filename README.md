@@ -1,0 +1,105 @@
+# Cherm
+
+Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for the full-band capture receiver of a cable-network gateway. The LO spans 0.15 to 0.35 GHz, so a channel's third and fifth LO harmonics fall on strong carriers of the same cable band. Cherm rejects them with three current-driven paths per quadrature, clocked 45 degrees apart and weighted 12 : 17 : 12 unit inverter slices. The two outer paths of each quadrature carry a 5-bit gain trim. Their third-harmonic contributions sit at plus and minus 135 degrees, so two real gain steps null the residual of the whole quadrature, LO phase error included.
+
+```
+             +-----------+   LO phases, one buffered pair per quad
+ CLK ------->| cherm_lo  |---------------------------+
+ RST ------->| 4+8 TSPC  |                           |
+             +-----------+                           v
+          +--> gm_outer (early, 44+31 fingers) --> quad (315/135) --+
+ RFP/RFN -+--> gm_center (85 fingers) ----------> quad (0/180) -----+--> cherm_tia --> IP/IN
+          +--> gm_outer (late, 44+31 fingers) --> quad (45/225) ----+
+          |
+          +--> the same three paths ------------> quads (45/225, 90/270, 135/315) --> cherm_tia --> QP/QN
+ cherm_bias: VBP to the six transconductors, bias currents and VCM to the two TIAs
+```
+
+## How it works
+
+The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
+
+Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
+
+| quad | LO+ | LO- | quad | LO+ | LO- |
+|---|---|---|---|---|---|
+| I early | 315 | 135 | Q early | 45 | 225 |
+| I center | 0 | 180 | Q center | 90 | 270 |
+| I late | 45 | 225 | Q late | 135 | 315 |
+
+## Ports of `cherm`
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, held between 1.08 and 1.32 V |
+| RFP, RFN | input | RF input from a 100 ohm differential source, AC-coupled inside |
+| CLK | input | 8 fLO clock, CMOS levels, 1.2 to 2.8 GHz, rising edge used |
+| RST | input | asynchronous divider reset, active high |
+| TRIM_I_EARLY4..0, TRIM_I_LATE4..0, TRIM_Q_EARLY4..0, TRIM_Q_LATE4..0 | input | static trim words of the four outer paths, mid-code 10000 |
+| IP, IN, QP, QN | output | differential baseband outputs, each loaded by 100 ohm in series with 1 pF |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Python 3 with numpy and scipy (pytest for the tests), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
+
+Simulate the whole chain at typical and print its figures:
+
+```
+make chain
+```
+
+Run the tests (the pytest cases of the model and measurement code, then `signoff run signoff/cherm.toml` whole):
+
+```
+make test
+```
+
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+
+## Testbenches
+
+| bench | kind | what it prints |
+|---|---|---|
+| `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q |
+| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3 after trim, clip flag, chain runs used |
+| `noise` | command | DSB NF estimate at 1 MHz IF with each contribution |
+| `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz |
+| `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
+| `startup` | deck | bias start-up time from a supply ramp, start-up branch current at the end |
+| `lo_recovery` | deck | clocks from the invalid state 0100 to the valid Johnson cycle |
+| `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz |
+| `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance |
+
+The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 40 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output.
+
+The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run in the same session, and solves the two real code steps of each quadrature. It applies the codes with `alter` in the same ngspice session, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
+
+## Trim register
+
+The serial trim register is not built yet. It must follow this frame, so that the driver and the logic agree.
+
+| port | direction | function |
+|---|---|---|
+| RESET_N | input | asynchronous reset, active low: trim outputs to 10000 on every word, shift register cleared, RST asserted |
+| SCLK | input | shift clock, rising edge used |
+| SDATA | input | serial data, sampled on the rising edge of SCLK |
+| SLOAD | input | load strobe, sampled on the rising edge of SCLK |
+| TRIM_* | output | the 20 static trim pins of `cherm` |
+| RST | output | divider reset of `cherm` |
+
+A frame is 20 bits, shifted in MSB first in the word order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. The mid-code frame is 0x84210. The trim outputs change only when SLOAD is sampled high, and then all 20 together, so the pins stay static while a frame is shifted in. RST is asserted while RESET_N is low and released at the first SLOAD after reset, which is harmless at any clock phase because only the counter's first stage moves from 0000.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a file, with the reason for each size beside the device |
+| `benches/` | ngspice decks and the command benches |
+| `model/` | the behavioural model and measurement code |
+| `tests/` | pytest cases, with inputs written here in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | design review, design failures and plots |

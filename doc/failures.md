@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a thing that did not work on the way, its cause and the fix. Figures name the run that gave them.
+
+## Transconductors and quads
+
+**Transconductance 40% over target with a small-drop footer.** With the NMOS gate fully driven and a footer of 12 mV drop, a unit slice gave 0.40 mS per side at 350 MHz against 0.29 mS (`gm_path` at tt). The PMOS finger (0.3/0.13 um at 5 uA) sits near gm/I = 8.3 in the PSP model, not 5, so it alone gives 0.20 mS per unit. The footers were split per side and lengthened to 0.3/2.0 um per finger, so their on-resistance (about 0.1 V drop) degenerates the NMOS to about a third of its gm. A unit now gives 0.297 mS at tt and 0.289 mS at ss_cold. A capacitive divider at the NMOS gate was rejected, because the 200 kohm self-bias resistor's noise then reaches the order of the source noise at 150 MHz.
+
+**Finger current sigma near 9%, not 5%.** The same gm/I of 8.3 puts the finger current sigma near 9% (A_VT of 2.2 mV um over the 0.039 um^2 finger gives 11 mV). The trim step error grows with it. It is still open and is carried by the 200-draw model run, which is not built yet.
+
+**Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gives 21.3.
+
+**Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm and the ratio falls to about 12 (`gm_path`). The loss is about 8% and equal between paths within 0.5%. It is still open, because wider switches load the LO buffers.
+
+## Bias and TIA
+
+**TIA latched with every node at VDD.** The first common-mode loop drove only the NMOS first-stage loads from a diode on the sense half of the common-mode pair. The operating point settled with outputs and inputs at VDD, because the inputs follow the outputs through R_F and the PMOS input pair was cut off. Loads biased from a fixed diode, a shared tail and NMOS followers all failed to leave the latch. The first-stage loads are now mirrored from the sense diode, so they turn off in the latched state, and the reference half of the common-mode pair feeds the first-stage outputs and lifts them. A 100 ns supply ramp at tt, ss_cold and ff_cold ends with the outputs at VCM.
+
+**Common-mode loop crossed far above the differential loop.** With the mirrored loads the common-mode loop crossed at 129 MHz with 30 degrees of margin while the differential loop crossed at 51 MHz. A resistor from the sense node to VCM scaled the loop but brought the latch back. The sense node is now tied to the two TIA inputs through 13 kohm each. The inputs sit at the output common mode at DC, and above a few MHz the shunt holds them, so the sense reads about a fifth of the output swing. Both margins are now 60 degrees or more at every corner (`tia_loop`).
+
+**Input pair starved the tail of headroom.** A 40 um input pair ran at gm/Id of 6.6 with 0.68 V of source-gate voltage, which left no room for the tail at ss_cold. The pair is now 160 um wide and the tail has 0.26 V at tt.
+
+**Loop gain at bin 5 short at the slow corners.** With Cc = 1 pF the loop gain at 27.3 MHz was 8.5 dB at ss_hot and ss_cold. Cc is now 0.8 pF with 290 ohm in series to move the right-half-plane zero, and the loop gain is 10.6 dB at the slow corners (`tia_loop`).
+
+**Start-up ramp does not prove the start-up branch.** With its injector removed, the reference core still started on the 100 ns ramp at tt through displacement current in the mirror. The start-up bench therefore also checks that the solved operating point carries more than half of the design current, so a core that never conducts reads as no start.
+
+## LO generator
+
+**Clock input inverter too small for its fan-out.** The first input inverter (3u/8u) drove both clock drivers and the eight clock-bar gates of the retiming latches. At ss_hot its output swung only between 0.23 and 0.94 V, and the retiming outputs stayed at mid-level for a whole clock (`lo_timing`). The input inverter is now 14u/36u, which the 50 ohm source still drives with a 3.5 ps time constant, and a 28u/70u retiming clock driver gives 20 ps edges.
+
+**Counter clocked late to keep data off the retiming edges.** Two small inverters meant to delay the counter clock by 50 ps delayed it by 134 ps, distorted its duty cycle, and a phase slipped by one clock. The delay was removed in favour of a closed input latch.
+
+**Phase-dependent skew from retiming inputs that move during evaluation.** Every retiming output changes on the same edge as the counter bit that it samples, so the TSPC input node moved while the evaluate node was falling, and phases fed directly by the counter came out up to 1.5 ps later than phases fed through an inverter. The input latch of every flip-flop now has an NMOS gated by the inverted clock in series with its pull-down, so the input node holds through evaluation. The rise and fall spread at tt fell below 1 ps.
+
+**Counter lost a state at ss_hot through an open latch pull-down.** After the stage 0 pull-down was made stronger, its input node fell while the evaluate node was still discharging, and Q0 stayed high for three clocks and low for five. The counter latches now have the same clock-bar gated pull-down as the retiming latches.
+
+**TSPC output glitch and weak precharge at ss_hot.** With 1 um precharge devices the evaluate node did not return high within the low phase at ss_hot, and counter outputs stalled near 0.7 V for two clocks. The evaluate node is now discharged by 4u/4u stacks and precharged by 2 um (counter) and 3 um (retiming) PMOS.
+
+**Self-correcting branch too slow at ss_hot.** The Q2 AND NOT Q1 branch of stage 0 must discharge its latch within the low phase. With 2 um devices it missed at ss_hot and the counter needed seven clocks to recover from 0100. With 4 um devices in the branch it recovers in four clocks at tt and ss_hot (`lo_recovery`).
+
+**Center and outer buffer delays.** Outer buffers scaled to 0.75 of the center buffers came out 2 to 4 ps faster at tt, because the center first stage carries more Miller load. The outer final stage is 18.7u/40.4u against 24u/48u, which matches the delays at tt within 0.5 ps. At ss_hot the center buffers lead again by 1 to 2 ps.
+
+**Separate clock chain for the counter.** Its own input inverter for the counter clock lowered the tt skew from 0.54 to 0.26 ps, but left the ss_hot rise spread at 6.5 ps and cut the ss_hot setup margin from 87 to 67 ps. The shared clock was kept.
+
+**Clocked device next to the evaluate node.** Swapping the order of the clocked and data devices in the evaluate stack cut the ss_hot rise spread from 5.7 to 1.2 ps, but the node between them then shared charge with the evaluate node, the falling outputs slowed to 72 ps and the fall spread reached 40 ps. The original order was restored.
+
+**Rise-edge spread at ss_hot follows the data arrival.** At ss_hot the rising retiming outputs still spread by 5.7 ps (1.0 ps at tt). The node between the data and clock devices of the evaluate stage charges only after the data input rises, and that is later for phases whose input comes through a slow counter pull-up. Widening the evaluate stack to 6 um made it 6.9 ps. Equal data arrival at every retiming input, or a faster counter, is the remaining fix, and the skew is still open.
+
+**Operating point fails at ss_cold.** Every dynamic node floats in the operating point with the clock low, and at ss_cold gmin and source stepping both failed. The testbenches set `rshunt=1e12`, which ties every node to ground through 1 Tohm and changes no figure at tt or ss_hot.
