@@ -1,6 +1,7 @@
 """Chain figures from the waveform that the chain deck wrote."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,12 @@ def main():
     run = ChainRun(time, vectors)
     for name, value in run.figures().items():
         print(f"{name} = {value:.4f}")
+
+    # report the simulator's own CPU time of the transient
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", (folder / "run.log").read_text())
+    if not match:
+        raise SystemExit("chain: no analysis time in run.log")
+    print(f"chain_cpu_s = {float(match.group(1)):.1f}")
 
 
 if __name__ == "__main__":

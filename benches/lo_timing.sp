@@ -38,7 +38,7 @@ Cwire_ql_n lo_ql_n 0 20f
 
 * Tie every node to ground through 1 Tohm. The dynamic nodes float in the operating point,
 * and at ss_cold their leakage alone is too small for it to converge.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set num_threads=1

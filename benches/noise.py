@@ -1,4 +1,11 @@
-"""DSB noise figure estimate from .noise at frozen switch phases, folded with the model's equations."""
+"""DSB noise figure estimate from .noise at frozen switch phases, folded with the model's equations.
+
+The RF-side noise (source and transconductors) is read at each odd LO harmonic and taken to
+the IF through the ratio of the TIA transimpedance at the IF and at that harmonic. The source
+folds with the harmonic sums of the three paths, each path's own noise with its own square
+wave. The baseband noise (TIA, feedback resistors, switches, bias) is read at 1 MHz with the
+switches frozen, so the OTA's noise gain is that of the frozen input network at 1 MHz.
+"""
 
 import os
 import re

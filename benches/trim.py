@@ -67,7 +67,7 @@ def apply_codes(session, codes, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    body = resolved("benches/chain_circuit.sp") + IF_PROBE.format(root=ROOT) + "\n.options method=gear rshunt=1e12\n"
+    body = resolved("benches/chain_circuit.sp") + IF_PROBE.format(root=ROOT) + "\n.options method=gear rshunt=1e9\n"
     deck = write_deck(folder, "trim", body)
     session = Session(deck, folder)
     started = time.process_time()

@@ -47,3 +47,13 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 **Rise-edge spread at ss_hot follows the data arrival.** At ss_hot the rising retiming outputs still spread by 5.7 ps (1.0 ps at tt). The node between the data and clock devices of the evaluate stage charges only after the data input rises, and that is later for phases whose input comes through a slow counter pull-up. Widening the evaluate stack to 6 um made it 6.9 ps. Equal data arrival at every retiming input, or a faster counter, is the remaining fix, and the skew is still open.
 
 **Operating point fails at ss_cold.** Every dynamic node floats in the operating point with the clock low, and at ss_cold gmin and source stepping both failed. The testbenches set `rshunt=1e12`, which ties every node to ground through 1 Tohm and changes no figure at tt or ss_hot.
+
+## Chain and trim testbenches
+
+**Third-harmonic rejection near 40 dB at mid-code without mismatch.** The nominal chain reads HR3 of 40.6 dB on I and Q at tt (`chain` in the sign-off run of the first cut), where the 17:12 weights alone allow 70.8 dB. The codes that the trim solves sit near early 20 and late 13 on every sample, so the residual is systematic and lies mostly along the axis that a common phase lag of both outer paths against the center would give. Tripling the TIA input shunt (2.5 to 7.4 pF per side) raised the nominal HR3 to 44.4 dB (`chain` at tt in a trial configuration), so part of it is the finite impedance of the shared summing node at twice the LO rate, where the paths interact through their quads. The rest is not traced yet. The trim removes it on every sample (HR3 after trim 56.2 to 65.2 dB), and the cause is still open.
+
+**IF phase from the chain's own operating point.** The first trim bench injected a test current at the TIA summing nodes of the chain and read the IF phase in an `.ac` run. The LO generator has no defined state in an operating point, so some quads loaded the summing nodes and the phase at bin 2 read -52 degrees instead of about -9.5. The third-harmonic frame, which takes three times the bin 2 phase, was then 80 degrees off. The IF phase now comes from a loaded TIA beside the chain in the same session (`benches/tia_load.sp`), the same circuit that `tia_ac` measures.
+
+**Operating point of the chain at ss_cold and ff_cold.** With `rshunt=1e12` the chain's operating point failed gmin and source stepping at ss_cold and ff_cold and fell back to a transient operating point, because the dynamic nodes of the TSPC flip-flops float with the clock low. The chain, the trim session and the LO benches now set `rshunt=1e9`, with which the operating point converges at every corner. One gigaohm to ground leaks a 2 fF dynamic node with a 2 us time constant, far longer than a clock period, and shifts the 200 kohm gate-bias nodes by 0.02%.
+
+**Chain run over its CPU budget.** One chain run takes about 5 CPU-minutes at tt against a budget of 3. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
