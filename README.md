@@ -40,7 +40,30 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), in the CI run of commit df1d5ab on a clean clone (`.ci/run`, 2026-12-19), which ended SIGNOFF OPEN with every transistor row met. No figure comes from the model yet, because the model bench is not built.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| cg_i, conversion gain to I (dB) | 18 to 24 | 21.87 | 19.86 | 20.77 | 23.03 |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | 21.86 | 19.87 | 20.76 | 23.03 |
+| function_tt, function, IRR (dB) | 30 or more | 65.6 | 66.4 | 60.3 | 67.9 |
+| power (mW) | 30 or less | 15.9 | | | |
+| hr3_pre, HR3 at mid-code, worst of 10 samples (dB) | 30 or more | 36.1 | | | |
+| hr5_pre, HR5 at mid-code, worst of 10 samples (dB) | 30 or more | 47.2 | | | |
+| hr3_post, HR3 after trim, worst of 10 samples (dB) | 45 or more | 55.7 | | | |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | 7.61 | 9.05 | 8.19 | 6.73 |
+| tia_pm, differential phase margin (deg) | 55 or more | 70.8 | 74.0 | 69.7 | 67.7 |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | 64.8 | 65.8 | 65.4 | 60.9 |
+| startup, bias start-up (us) | 2 or less | 0.13 | 0.14 | 0.15 | 0.11 |
+| lo_recovery, clocks from state 0100 | 5 or less | 4 | 4 | 4 | 4 |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | 0.12 | 0.15 | 0.22 | 0.09 |
+| model_cg, model against transistors (dB) | 0.7 or less | not built | | | |
+
+The trim used two chain runs on every sample, clipped no code and needed no refine step. HR3 after trim ranged from 55.7 to 63.1 dB over the 10 samples. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, and is printed as one.
+
+In the same run one chain transient took 428 CPU-seconds at tt (376 to 502 s over the corners, with all eight cores busy), which is over the budget of 180 s. The longest bench is the trim, at 744 to 817 CPU-seconds a sample. `make test` took 1613 s of wall time.
+
+Every row that is not met yet, every part that is not built yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdict.
 
 ## Using it
 
@@ -71,8 +94,10 @@ make test
 | `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
 | `startup` | deck | bias start-up time from a supply ramp, start-up branch current at the end |
 | `lo_recovery` | deck | clocks from the invalid state 0100 to the valid Johnson cycle |
-| `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz |
-| `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance |
+| `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
+| `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only |
+
+`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `lo_timing` or `gm_path`, so they run only with `make bench`. Besides the locked rows, the configuration holds three rows of its own: the counter must reach the valid cycle from 0100 within five clocks and keep it, and the loaded TIA may lose at most 0.1 dB at the wanted bin.
 
 The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 40 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output.
 
