@@ -30,46 +30,46 @@ XM0N7 n0c y0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XM0N8 q0 RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * stage 1, reset high
-XM1P1 p1a q0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XM1P1 p1a q0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM1P2 x1 ckc p1a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM1N0 x1 ckb e1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM1N0 x1 ckb e1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM1N1 e1 q0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM1P3 y1 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-XM1N2 y1 x1 n1b VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM1P3 y1 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
+XM1N2 y1 x1 n1b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
 XM1N3 n1b ckc VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XM1P4 q1n y1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XM1P5 q1n rstn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM1P5 q1n rstn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, the pull-down is cut while RST is high
 XM1N4 q1n ckc n1c VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ three-high stack with the reset cut
 XM1N5 n1c y1 n1d VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XM1N6 n1d rstn VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM1N6 n1d rstn VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ cuts the pull-down during reset, sized with the stack
 
 * stage 2, reset low
-XM2P1 p2a q1n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XM2P1 p2a q1n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM2P2 x2 ckc p2a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM2N0 x2 ckb e2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM2N0 x2 ckb e2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM2N1 e2 q1n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM2P3 y2 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-XM2N2 y2 x2 n2b VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM2P3 y2 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
+XM2N2 y2 x2 n2b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
 XM2N3 n2b ckc VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XM2P4 p2c RST VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XM2P4 p2c RST VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ cuts the pull-up during reset, sized with the stack
 XM2P5 q2 y2 p2c VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XM2N4 q2 ckc n2c VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XM2N5 n2c y2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM2N6 q2 RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM2N6 q2 RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, the pull-up is cut while RST is high
 
 * stage 3, reset high
-XM3P1 p3a q2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XM3P1 p3a q2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM3P2 x3 ckc p3a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM3N0 x3 ckb e3 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM3N0 x3 ckb e3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM3N1 e3 q2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XM3P3 y3 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-XM3N2 y3 x3 n3b VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM3P3 y3 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
+XM3N2 y3 x3 n3b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
 XM3N3 n3b ckc VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XM3P4 q3n y3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XM3P5 q3n rstn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM3P5 q3n rstn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, the pull-down is cut while RST is high
 XM3N4 q3n ckc n3c VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XM3N5 n3c y3 n3d VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XM3N6 n3d rstn VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM3N6 n3d rstn VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ cuts the pull-down during reset, sized with the stack
 
 * complete both polarities for the retiming stage
 XIV0 q0 q0n VDD VSS cherm_lo_inv wn=2u wp=5u ngn=1 ngp=2

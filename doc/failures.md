@@ -59,3 +59,13 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 **Chain run over its CPU budget.** One chain run takes about 5 CPU-minutes at tt against a budget of 3. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
 
 **Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors (200 kohm into about 1 pF) settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. In one run at tt analysed from 40, 80 and 119 ns (a trial deck that ran to 303.5 ns), HR3 read 42.8 and 39.3 dB on I and Q, then 40.9 and 40.8, then 40.4 and 41.1, and IRR read 65.6, 69.4 and 80.8 dB. Conversion gain moved by 0.03 dB. A later window costs a third more CPU per chain run, so the window stays at 40 ns and the error is open. Both trim runs of a sample start from the same state, so the solve sees the same drift in both.
+
+## Testbench pitfalls
+
+**Noise contributions read from the wrong columns.** ngspice names some parts of a resistor's noise with spaces (for example `nr1_body 1/f noise`), so a header written by `wrdata ... all` split into more names than values, and the first noise run found no source noise at all. The noise bench now takes each device's total from the vector listing (a total is a name that starts other names), writes those in groups, and fails unless the totals add up to the whole output noise within 1%.
+
+**Trim session read its own waveform as garbled.** The interactive session had not set `wr_vecnames`, so the waveform file had no header and every sample failed with a clear error rather than a figure. The session now sets it before each run.
+
+**One AC point where two were asked for.** `ac lin 2` between the bin 2 and bin 3 frequencies gave one data row, and the IF phase read failed. Each frequency now has its own `ac lin 1` run.
+
+**Includes and supply parameters in decks.** signoff inlines a deck's `.include` of a project-relative path but dropped one written with `$ROOT`, so the TIA testbenches include `benches/tia_load.sp` by its relative path. Inside `.control`, `{vdd}` is not the parameter, so benches read `v(vdd)`. In control scripts `<` and `>` are redirections, so comparisons use `lt` and `gt`. Every `meas` prints its own `name = value` line, which signoff judges, so measure results carry names apart from the echoed figures.
