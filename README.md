@@ -40,7 +40,7 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), in the CI run of commit df1d5ab on a clean clone (`.ci/run`, 2026-12-19), which ended SIGNOFF OPEN with every transistor row met. No figure comes from the model yet, because the model bench is not built.
+All figures below come from the schematic (no layout is drawn yet), in the CI run of commit a1995f6 on a clean clone (`.ci/run`, 2026-12-19), which ended SIGNOFF OPEN with every transistor row met. No figure comes from the model yet, because the model bench is not built.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ All figures below come from the schematic (no layout is drawn yet), in the CI ru
 
 The trim used two chain runs on every sample, clipped no code and needed no refine step. HR3 after trim ranged from 55.7 to 63.1 dB over the 10 samples. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, and is printed as one.
 
-In the same run one chain transient took 428 CPU-seconds at tt (376 to 502 s over the corners, with all eight cores busy), which is over the budget of 180 s. The longest bench is the trim, at 744 to 817 CPU-seconds a sample. `make test` took 1613 s of wall time.
+In the same run one chain transient took 297 CPU-seconds at tt (263 to 373 s over the corners, with all eight cores busy), which is over the budget of 180 s. The longest bench is the trim, at 654 to 701 CPU-seconds a sample. `make test` took 1340 s of wall time.
 
 Every row that is not met yet, every part that is not built yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdict.
 
