@@ -56,7 +56,7 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Operating point of the chain at ss_cold and ff_cold.** With `rshunt=1e12` the chain's operating point failed gmin and source stepping at ss_cold and ff_cold and fell back to a transient operating point, because the dynamic nodes of the TSPC flip-flops float with the clock low. The chain, the trim session and the LO benches now set `rshunt=1e9`, with which the operating point converges at every corner. One gigaohm to ground leaks a 2 fF dynamic node with a 2 us time constant, far longer than a clock period, and shifts the 200 kohm gate-bias nodes by 0.02%.
 
-**Chain run over its CPU budget.** One chain run takes about 5 CPU-minutes at tt against a budget of 3. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
+**Chain run over its CPU budget.** One chain run took 297 CPU-seconds at tt in the CI run of commit a1995f6, against a budget of 180. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
 
 **Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors (200 kohm into about 1 pF) settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. In one run at tt analysed from 40, 80 and 119 ns (a trial deck that ran to 303.5 ns), HR3 read 42.8 and 39.3 dB on I and Q, then 40.9 and 40.8, then 40.4 and 41.1, and IRR read 65.6, 69.4 and 80.8 dB. Conversion gain moved by 0.03 dB. A later window costs a third more CPU per chain run, so the window stays at 40 ns and the error is open. Both trim runs of a sample start from the same state, so the solve sees the same drift in both.
 
