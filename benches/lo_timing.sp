@@ -14,13 +14,13 @@ Vbias bias 0 {vbias}
 XLO vdd 0 clk rst lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
 + lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n cherm_lo
 
-* switch loads
-XQIE bias bias bias bias lo_ie_p lo_ie_n 0 cherm_quad units=12 ng=8
-XQIC bias bias bias bias lo_ic_p lo_ic_n 0 cherm_quad units=17 ng=10
-XQIL bias bias bias bias lo_il_p lo_il_n 0 cherm_quad units=12 ng=8
-XQQE bias bias bias bias lo_qe_p lo_qe_n 0 cherm_quad units=12 ng=8
-XQQC bias bias bias bias lo_qc_p lo_qc_n 0 cherm_quad units=17 ng=10
-XQQL bias bias bias bias lo_ql_p lo_ql_n 0 cherm_quad units=12 ng=8
+* switch loads, the two quadrature cores with their transconductors off
+XCI vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0
++ bias bias bias bias bias bias bias bias bias bias bias bias bias bias
++ lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n 0 0 0 0 0 0 0 0 0 0 cherm_core
+XCQ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0
++ bias bias bias bias bias bias bias bias bias bias bias bias bias bias
++ lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n 0 0 0 0 0 0 0 0 0 0 cherm_core
 
 * wire loads
 Cwire_ie_p lo_ie_p 0 20f

@@ -23,7 +23,7 @@ from model.mixer import Quadrature, lo_harmonic  # noqa: E402
 PLAN = BinPlan()
 IF_HZ = 1e6
 ORDERS = range(1, 16, 2)
-GM_PATHS = ("xgie", "xgic", "xgil", "xgqe", "xgqc", "xgql")
+QUADRATURES = ("xqi", "xqq")
 SOURCE = ("rrfp", "rrfn")
 
 # frozen LO: every path on its LO+ half, the instant at which the three I paths all conduct
@@ -105,7 +105,8 @@ def transimpedance(session, frequency):
 
 
 def group(name):
-    if any(f".{path}." in f".{name}." for path in GM_PATHS):
+    # everything of a quadrature but its quad switches sits on the RF side of the switches
+    if any(f".{quadrature}." in f".{name}." for quadrature in QUADRATURES) and ".xcore.xs" not in name:
         return "gm"
     if name in SOURCE:
         return "source"

@@ -39,6 +39,7 @@ def write_deck(folder, title, body):
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / name}" for name in OSDI]
+    init.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     deck = folder / f"{title}.sp"
     deck.write_text(f"* {title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")

@@ -1,9 +1,10 @@
 Cherm TIA loop gain
 
+.include cells/cherm_quadrature.sp
+
 * supplies
 VTIA vdd_tia 0 {vdd}
 VBIAS vdd 0 {vdd}
-VGM vgm 0 0.5
 
 * bias
 XBIAS vdd 0 vbp vcm ib ibq cherm_bias
@@ -21,24 +22,11 @@ VINJN outn amp_n dc 0 ac 0
 IINJP 0 amp_p dc 0 ac 0
 IINJN 0 amp_n dc 0 ac 0
 
-* quads with a frozen LO
-XQE a_p a_n inp inn vdd 0 0 cherm_quad units=12 ng=8
-XQC b_p b_n inp inn vdd 0 0 cherm_quad units=17 ng=10
-XQL c_p c_n inp inn vdd 0 0 cherm_quad units=12 ng=8
-
-* coupling and transconductor output resistance
-XCAP a_p ta_p cap_cmim w=51.6u l=51.6u
-XCAN a_n ta_n cap_cmim w=51.6u l=51.6u
-XCBP b_p tb_p cap_cmim w=63.2u l=63.2u
-XCBN b_n tb_n cap_cmim w=63.2u l=63.2u
-XCCP c_p tc_p cap_cmim w=51.6u l=51.6u
-XCCN c_n tc_n cap_cmim w=51.6u l=51.6u
-RAP ta_p vgm 3k
-RAN ta_n vgm 3k
-RBP tb_p vgm 2k
-RBN tb_n vgm 2k
-RCP tc_p vgm 3k
-RCN tc_n vgm 3k
+* transconductors and quads of one quadrature at mid-code, LO frozen on its LO+ half
+XQUAD vdd 0 rfp rfn vbp vcm vdd 0 vdd 0 vdd 0
++ vdd 0 0 0 0 vdd 0 0 0 0 inp inn cherm_quadrature
+RRFP rfp 0 50
+RRFN rfn 0 50
 
 * output loads
 RLP outp lp 100

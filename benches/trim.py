@@ -24,25 +24,31 @@ REFINE_BELOW_DB = 50.0
 TRIM_SOURCES = {("i", "early"): "vtie", ("i", "late"): "vtil", ("q", "early"): "vtqe", ("q", "late"): "vtql"}
 OUTPUTS = {"i": "vi", "q": "vq"}
 
-# loaded TIA beside the chain for the IF phase at the tone bins, because the LO of the
-# chain itself has no defined state in an operating point
+# loaded TIA in a session of its own for the IF phase at the tone bins
+# The chain's LO generator has no defined state in an operating point, so the chain itself
+# cannot give it. Its own session keeps the loaded TIA's devices out of every chain run.
 IF_PROBE = """
 .include {root}/benches/tia_load.sp
+VDD VDD 0 dc {{vdd}}
 XIFLOAD VDD VDD if_inp if_inn if_outp if_outn tia_load
 IIFPROBE if_inn if_inp dc 0 ac 1
 """
 
 
-def if_phases(session):
+def if_phases(folder):
     """Phase in degrees of each TIA's transimpedance at the wanted and third-harmonic bins."""
+    session = Session(write_deck(folder, "if_phase", IF_PROBE.format(root=ROOT)), folder)
     phases = {"i": [], "q": []}
-    for if_bin in (PLAN.wanted, PLAN.third):
-        frequency = if_bin * PLAN.bin_hz
-        session.run(f"ac lin 1 {frequency} {frequency}", "let phase = cph(v(if_outp) - v(if_outn)) * 180 / pi")
-        value = session.value("phase")
-        phases["i"].append(value)
-        phases["q"].append(value)
-        session.run("destroy all")
+    try:
+        for if_bin in (PLAN.wanted, PLAN.third):
+            frequency = if_bin * PLAN.bin_hz
+            session.run(f"ac lin 1 {frequency} {frequency}", "let phase = cph(v(if_outp) - v(if_outn)) * 180 / pi")
+            value = session.value("phase")
+            phases["i"].append(value)
+            phases["q"].append(value)
+            session.run("destroy all")
+    finally:
+        session.close()
     return {quadrature: tuple(values) for quadrature, values in phases.items()}
 
 
@@ -67,13 +73,13 @@ def apply_codes(session, codes, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    body = resolved("benches/chain_circuit.sp") + IF_PROBE.format(root=ROOT) + "\n.options method=gear rshunt=1e9\n"
-    deck = write_deck(folder, "trim", body)
-    session = Session(deck, folder)
     started = time.process_time()
+    phases = if_phases(folder)
+    log(f"trim: IF phases {phases}")
+
+    body = resolved("benches/chain_circuit.sp") + "\n.options method=gear rshunt=1e9\n"
+    session = Session(write_deck(folder, "trim", body), folder)
     try:
-        phases = if_phases(session)
-        log(f"trim: IF phases {phases}")
 
         log("trim: chain run at mid-code")
         codes = {key: MID_CODE for key in TRIM_SOURCES}

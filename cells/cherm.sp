@@ -1,4 +1,5 @@
 * Cherm harmonic-rejection I/Q mixer
+.include cells/cherm_quadrature.sp
 .subckt cherm VDD VSS RFP RFN CLK RST
 + TRIM_I_EARLY4 TRIM_I_EARLY3 TRIM_I_EARLY2 TRIM_I_EARLY1 TRIM_I_EARLY0
 + TRIM_I_LATE4 TRIM_I_LATE3 TRIM_I_LATE2 TRIM_I_LATE1 TRIM_I_LATE0
@@ -11,29 +12,15 @@ XBIAS VDD VSS VBP VCM IBTI IBTQ cherm_bias
 XLO VDD VSS CLK RST lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
 + lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n cherm_lo
 
-* I transconductors, early path clocked 45 degrees ahead of the center
-XGIE VDD VSS RFP RFN VBP gie_p gie_n
-+ TRIM_I_EARLY4 TRIM_I_EARLY3 TRIM_I_EARLY2 TRIM_I_EARLY1 TRIM_I_EARLY0 cherm_gm_outer
-XGIC VDD VSS RFP RFN VBP gic_p gic_n cherm_gm_center
-XGIL VDD VSS RFP RFN VBP gil_p gil_n
-+ TRIM_I_LATE4 TRIM_I_LATE3 TRIM_I_LATE2 TRIM_I_LATE1 TRIM_I_LATE0 cherm_gm_outer
+* I quadrature, early path clocked 45 degrees ahead of the center
+XQI VDD VSS RFP RFN VBP VCM lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
++ TRIM_I_EARLY4 TRIM_I_EARLY3 TRIM_I_EARLY2 TRIM_I_EARLY1 TRIM_I_EARLY0
++ TRIM_I_LATE4 TRIM_I_LATE3 TRIM_I_LATE2 TRIM_I_LATE1 TRIM_I_LATE0 sum_i_p sum_i_n cherm_quadrature
 
-* Q transconductors
-XGQE VDD VSS RFP RFN VBP gqe_p gqe_n
-+ TRIM_Q_EARLY4 TRIM_Q_EARLY3 TRIM_Q_EARLY2 TRIM_Q_EARLY1 TRIM_Q_EARLY0 cherm_gm_outer
-XGQC VDD VSS RFP RFN VBP gqc_p gqc_n cherm_gm_center
-XGQL VDD VSS RFP RFN VBP gql_p gql_n
-+ TRIM_Q_LATE4 TRIM_Q_LATE3 TRIM_Q_LATE2 TRIM_Q_LATE1 TRIM_Q_LATE0 cherm_gm_outer
-
-* quads into the I summing nodes
-XQIE gie_p gie_n sum_i_p sum_i_n lo_ie_p lo_ie_n VSS cherm_quad units=12 ng=8
-XQIC gic_p gic_n sum_i_p sum_i_n lo_ic_p lo_ic_n VSS cherm_quad units=17 ng=10
-XQIL gil_p gil_n sum_i_p sum_i_n lo_il_p lo_il_n VSS cherm_quad units=12 ng=8
-
-* quads into the Q summing nodes
-XQQE gqe_p gqe_n sum_q_p sum_q_n lo_qe_p lo_qe_n VSS cherm_quad units=12 ng=8
-XQQC gqc_p gqc_n sum_q_p sum_q_n lo_qc_p lo_qc_n VSS cherm_quad units=17 ng=10
-XQQL gql_p gql_n sum_q_p sum_q_n lo_ql_p lo_ql_n VSS cherm_quad units=12 ng=8
+* Q quadrature
+XQQ VDD VSS RFP RFN VBP VCM lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n
++ TRIM_Q_EARLY4 TRIM_Q_EARLY3 TRIM_Q_EARLY2 TRIM_Q_EARLY1 TRIM_Q_EARLY0
++ TRIM_Q_LATE4 TRIM_Q_LATE3 TRIM_Q_LATE2 TRIM_Q_LATE1 TRIM_Q_LATE0 sum_q_p sum_q_n cherm_quadrature
 
 * TIAs
 XTIAI VDD VSS sum_i_p sum_i_n IP IN VCM IBTI cherm_tia

@@ -68,3 +68,52 @@ class ChainRun:
             "hr3_db": worst(hr3["vi"], hr3["vq"]),
             "hr5_db": worst(hr5["vi"], hr5["vq"]),
         }
+
+
+class WantedRun:
+    """Phasors of a run with the wanted tone alone.
+
+    The output at the third- and fifth-harmonic bins is then the floor under which no
+    rejection figure can be read: leakage of a start-up transient, noise, or a product of
+    the wanted tone. A floor is given in dB below the wanted output, like HR.
+    """
+
+    def __init__(self, time, vectors, plan=BinPlan(), start=SETTLE_S):
+        self.plan = plan
+        self.rf = phasor(time, vectors["vrf"], plan.rf_hz(1, plan.wanted), start, plan.window_s)
+        if abs(self.rf) == 0:
+            raise ValueError("RF tone 'wanted' is missing at the pins")
+        self.outputs = [name for name in ("vi", "vq") if name in vectors]
+        if not self.outputs:
+            raise ValueError("no output vector (vi or vq) in the run")
+        self.out = {}
+        for output in self.outputs:
+            for name, _, if_bin in plan.tones():
+                self.out[output, name] = phasor(time, vectors[output], if_bin * plan.bin_hz, start, plan.window_s)
+            if abs(self.out[output, "wanted"]) == 0:
+                raise ValueError(f"wanted tone is missing at output {output}")
+
+    def cg_db(self, output):
+        return db(self.out[output, "wanted"] / self.rf)
+
+    def floor_db(self, output, tone):
+        level = abs(self.out[output, tone])
+        if level == 0:
+            return np.inf
+        return db(self.out[output, "wanted"] / level)
+
+    def figures(self):
+        figures = {}
+        for output in self.outputs:
+            side = output[-1]
+            figures[f"cg_{side}_db"] = self.cg_db(output)
+            figures[f"floor3_{side}_db"] = self.floor_db(output, "third")
+            figures[f"floor5_{side}_db"] = self.floor_db(output, "fifth")
+        if len(self.outputs) == 1:
+            figures["cg_db"] = self.cg_db(self.outputs[0])
+        floors = [value for name, value in figures.items() if name.startswith("floor")]
+        lowest = floors[0]
+        for value in floors[1:]:
+            lowest = worst(lowest, value)
+        figures["floor_db"] = lowest
+        return figures

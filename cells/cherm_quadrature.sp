@@ -1,0 +1,65 @@
+* Cherm quadrature
+.subckt cherm_quadrature VDD VSS RFP RFN VBP VCM LOP_E LON_E LOP_C LON_C LOP_L LON_L
++ TE4 TE3 TE2 TE1 TE0 TL4 TL3 TL2 TL1 TL0 SUMP SUMN
+
+XCORE VDD VSS
++ gpp_e gnp_e gpn_e gnn_e gpp_c gnp_c gpn_c gnn_c gpp_l gnp_l gpn_l gnn_l
++ rawp_e rawn_e rawp_c rawn_c rawp_l rawn_l
++ inp_e inn_e inp_c inn_c inp_l inn_l SUMP SUMN
++ LOP_E LON_E LOP_C LON_C LOP_L LON_L
++ TE4 TE3 TE2 TE1 TE0 TL4 TL3 TL2 TL1 TL0 cherm_core
+
+* input coupling, 1.0 pF per center gate node (about 20 times its gate load)
+XCPP_C RFP gpp_c cap_cmim w=25.8u l=25.8u
+XCNP_C RFP gnp_c cap_cmim w=25.8u l=25.8u
+XCPN_C RFN gpn_c cap_cmim w=25.8u l=25.8u
+XCNN_C RFN gnn_c cap_cmim w=25.8u l=25.8u
+
+* outer input coupling scaled to 75 gate fingers, so the divider matches the center path
+XCPP_E RFP gpp_e cap_cmim w=25.8u l=22.76u
+XCNP_E RFP gnp_e cap_cmim w=25.8u l=22.76u
+XCPN_E RFN gpn_e cap_cmim w=25.8u l=22.76u
+XCNN_E RFN gnn_e cap_cmim w=25.8u l=22.76u
+XCPP_L RFP gpp_l cap_cmim w=25.8u l=22.76u
+XCNP_L RFP gnp_l cap_cmim w=25.8u l=22.76u
+XCPN_L RFN gpn_l cap_cmim w=25.8u l=22.76u
+XCNN_L RFN gnn_l cap_cmim w=25.8u l=22.76u
+
+* gate bias, 200 kohm each
+* The resistors are this large because their noise current meets the 1 pF coupling. At 150 MHz
+* they then add about a tenth of the source noise.
+XRPP_C VBP gpp_c VSS rppd w=0.5u l=390u b=0
+XRPN_C VBP gpn_c VSS rppd w=0.5u l=390u b=0
+XRNP_C rawp_c gnp_c VSS rppd w=0.5u l=390u b=0
+XRNN_C rawn_c gnn_c VSS rppd w=0.5u l=390u b=0
+XRPP_E VBP gpp_e VSS rppd w=0.5u l=390u b=0
+XRPN_E VBP gpn_e VSS rppd w=0.5u l=390u b=0
+XRNP_E rawp_e gnp_e VSS rppd w=0.5u l=390u b=0
+XRNN_E rawn_e gnn_e VSS rppd w=0.5u l=390u b=0
+XRPP_L VBP gpp_l VSS rppd w=0.5u l=390u b=0
+XRPN_L VBP gpn_l VSS rppd w=0.5u l=390u b=0
+XRNP_L rawp_l gnp_l VSS rppd w=0.5u l=390u b=0
+XRNN_L rawn_l gnn_l VSS rppd w=0.5u l=390u b=0
+
+* output coupling, 0.5 pF per unit (8.5 pF center, 6.0 pF outer)
+* Sized for 350 MHz rather than 150 MHz, because at 0.35 pF per unit the reactance alone kept the
+* output resistance under 20 times the load.
+XCOP_C rawp_c inp_c cap_cmim w=75.2u l=75.25u
+XCON_C rawn_c inn_c cap_cmim w=75.2u l=75.25u
+XCOP_E rawp_e inp_e cap_cmim w=63.2u l=63.2u
+XCON_E rawn_e inn_e cap_cmim w=63.2u l=63.2u
+XCOP_L rawp_l inp_l cap_cmim w=63.2u l=63.2u
+XCON_L rawn_l inn_l cap_cmim w=63.2u l=63.2u
+
+* quad inputs held at VCM, 200 kohm each
+* The quad side of each coupling capacitor has no DC path while the LO is stopped, so the
+* operating point left it near ground and the first LO cycles pulled it to VCM through the
+* transconductor's self-bias loop, which took 200 ns to settle. The resistors start it where
+* it runs. Their noise is under 1% of the source's.
+XRQP_C inp_c VCM VSS rppd w=0.5u l=390u b=0
+XRQN_C inn_c VCM VSS rppd w=0.5u l=390u b=0
+XRQP_E inp_e VCM VSS rppd w=0.5u l=390u b=0
+XRQN_E inn_e VCM VSS rppd w=0.5u l=390u b=0
+XRQP_L inp_l VCM VSS rppd w=0.5u l=390u b=0
+XRQN_L inn_l VCM VSS rppd w=0.5u l=390u b=0
+.ends cherm_quadrature
