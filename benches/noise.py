@@ -1,11 +1,4 @@
-"""DSB noise figure estimate from .noise at frozen switch phases, folded with the model's equations.
-
-The RF-side noise (source and transconductors) is read at each odd LO harmonic and taken to
-the IF through the ratio of the TIA transimpedance at the IF and at that harmonic. The source
-folds with the harmonic sums of the three paths, each path's own noise with its own square
-wave. The baseband noise (TIA, feedback resistors, switches, bias) is read at 1 MHz with the
-switches frozen, so the OTA's noise gain is that of the frozen input network at 1 MHz.
-"""
+"""DSB noise figure estimate from .noise at frozen switch phases."""
 
 import os
 import re
@@ -47,6 +40,28 @@ IACIP 0 xdut.sum_i_p dc 0 ac 0.5
 IACIN xdut.sum_i_n 0 dc 0 ac 0.5
 """
 
+# Stand-in for the source admittance that the switching quads present to the I TIA. It is open
+# except while the baseband noise is read, and it makes no noise of its own, because the noise
+# of the quads' network is counted on the RF side. The capacitor may be negative.
+SOURCE_STAND_IN = """
+RSTAND xdut.sum_i_p xdut.sum_i_n 1e15 noisy=0
+CSTAND xdut.sum_i_p xdut.sum_i_n 0
+"""
+
+# one quadrature at mid-code with its quads frozen, driven differentially from the TIA side
+QUAD_SOURCE = """
+VDD VDD 0 dc {vdd}
+XBIAS VDD 0 vbp vcm ibti ibtq cherm_bias
+XPI ibti ibti VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XPQ ibtq ibtq VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+XQUAD VDD 0 rfp rfn vbp vcm VDD 0 VDD 0 VDD 0
++ VDD 0 0 0 0 VDD 0 0 0 0 sump sumn cherm_quadrature
+RRFP rfp 0 50
+RRFN rfn 0 50
+VZP sump vcm dc 0 ac 0.5
+VZN sumn vcm dc 0 ac 0.5 180
+"""
+
 
 def frozen_top():
     """The top level with its LO generator replaced by static levels on the LO lines."""
@@ -57,12 +72,69 @@ def frozen_top():
     return text
 
 
+def probed_tia():
+    """The TIA with zero-volt sources in series with its amplifier inputs, to read the noise gain."""
+    text = (ROOT / "cells" / "cherm_tia.sp").read_text()
+    text, count = re.subn(r"^(XOTA \S+ \S+) INP INN ", r"VNGP ota_inp INP dc 0 ac 0\nVNGN ota_inn INN dc 0 ac 0 180\n\1 ota_inp ota_inn ",
+                          text, flags=re.MULTILINE)
+    text, names = re.subn(r"^(\.(subckt|ends)) cherm_tia\b", r"\1 cherm_tia_probe", text, flags=re.MULTILINE)
+    if count != 1 or names != 2:
+        raise SimulationError("cannot place the noise gain probe in the TIA")
+    return text
+
+
 def chain_body():
     body = resolved("benches/chain_circuit.sp")
     include = f".include {ROOT / 'cells' / 'cherm.sp'}"
     if include not in body:
         raise SimulationError("the chain circuit no longer includes the top level")
-    return body.replace(include, frozen_top())
+    top, count = re.subn(r"^(XTIAI .*) cherm_tia$", r"\1 cherm_tia_probe", frozen_top(), flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("cannot find the I TIA in the top level")
+    return body.replace(include, probed_tia() + top)
+
+
+def quad_admittance(folder):
+    """Admittance that the switching quads of one quadrature present to the TIA input at the IF.
+
+    The frozen quads are read at every odd harmonic of the LO on both sides of it, and each
+    sideband is weighted by the power of its square-wave coefficient. The reactive parts of
+    the two sidebands nearly cancel, so the result is close to the conductance of the
+    transconductors' output network.
+    """
+    deck = write_deck(folder, "noise_source", f".include {ROOT / 'cells' / 'cherm_quadrature.sp'}" + QUAD_SOURCE)
+    session = Session(deck, folder)
+    try:
+        def admittance(frequency):
+            session.run(f"ac lin 1 {frequency} {frequency}", "let ys = -i(vzp)")
+            value = complex(session.value("real(ys)"), session.value("imag(ys)"))
+            session.run("destroy all")
+            return value
+
+        frozen = admittance(IF_HZ)
+        switching = 0j
+        for order in ORDERS:
+            weight = abs(lo_harmonic(order)) ** 2
+            upper = admittance(order * PLAN.flo + IF_HZ)
+            lower = admittance(order * PLAN.flo - IF_HZ)
+            switching += weight * (upper + lower.conjugate())
+            log(f"noise: quads at {order} fLO, {1 / upper.real:.0f} ohm in parallel with {upper.imag / (2 * np.pi * order * PLAN.flo) * 1e12:.3f} pF")
+    finally:
+        session.close()
+    if switching.real <= 0:
+        raise SimulationError("the quads present no conductance to the TIA")
+    return frozen, switching
+
+
+def noise_gain(session):
+    """Differential output per volt in series with the I TIA's amplifier inputs, at the IF."""
+    session.run("alter @iacip[acmag] = 0", "alter @iacin[acmag] = 0",
+                "alter @v.xdut.xtiai.vngp[acmag] = 0.5", "alter @v.xdut.xtiai.vngn[acmag] = 0.5",
+                f"ac lin 1 {IF_HZ} {IF_HZ}", "let zi = v(ip) - v(in)")
+    value = session.value("mag(zi)")
+    session.run("destroy all", "alter @v.xdut.xtiai.vngp[acmag] = 0", "alter @v.xdut.xtiai.vngn[acmag] = 0",
+                "alter @iacip[acmag] = 0.5", "alter @iacin[acmag] = 0.5")
+    return value
 
 
 def contributions(session, folder, frequency):
@@ -115,14 +187,35 @@ def group(name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = write_deck(folder, "noise", chain_body() + AC_PROBE)
+    log("noise: reading the source admittance of the quads")
+    quads_frozen, quads_switching = quad_admittance(folder)
+
+    deck = write_deck(folder, "noise", chain_body() + AC_PROBE + SOURCE_STAND_IN)
     session = Session(deck, folder)
     quadrature = Quadrature()
     weights, phases = quadrature.paths()
     frozen = np.sum(weights) ** 2
     try:
         if_gain = transimpedance(session, IF_HZ)
+        gain_frozen = noise_gain(session)
+
+        # Read the baseband noise with the frozen quads' admittance at the IF replaced by the one
+        # they present while switching. Frozen, the coupling capacitors are nearly open at 1 MHz and
+        # the amplifier's noise gain is too low. Switching, they pass the transconductors' output
+        # network, which the sidebands at the LO harmonics bring to the IF.
+        stand_in = quads_switching - quads_frozen
+        if stand_in.real <= 0:
+            raise SimulationError("the switching quads conduct less than the frozen ones")
+        session.run(f"alter rstand = {1 / stand_in.real:.6g}",
+                    f"alter cstand = {stand_in.imag / (2 * np.pi * IF_HZ):.6g}")
+        gain_switching = noise_gain(session)
         baseband = contributions(session, folder, IF_HZ)
+        session.run("alter rstand = 1e15", "alter cstand = 0")
+        log(f"noise: amplifier noise gain {gain_frozen:.3f} frozen, {gain_switching:.3f} switching")
+
+        # Take the RF-side noise at each odd LO harmonic to the IF through the ratio of the
+        # transimpedances. The source folds with the harmonic sums of the three paths, and the
+        # noise of each path with its own square wave.
         totals = {"source_fundamental": 0.0, "source_harmonics": 0.0, "gm": 0.0}
         for order in ORDERS:
             frequency = order * PLAN.flo + IF_HZ
@@ -147,6 +240,9 @@ def main():
     print("note: nf_dsb_db is an estimate from .noise at frozen switch phases, flicker included,"
           " folded over the odd LO harmonics with the model's equations")
     print(f"nf_dsb_db = {10 * np.log10(factor):.3f}")
+    print(f"quad_source_ohm = {1 / quads_switching.real:.1f}")
+    print(f"noise_gain_frozen = {gain_frozen:.3f}")
+    print(f"noise_gain_used = {gain_switching:.3f}")
     for name, value in totals.items():
         print(f"noise_{name} = {value / reference:.4f}")
     for name, value in sorted(devices.items(), key=lambda item: -item[1])[:5]:
