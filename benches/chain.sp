@@ -10,7 +10,7 @@ option method=gear rshunt=1e9
 * settle for 40 ns, then one window of 64 LO cycles
 save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) v(vdd) i(vdd)
 tran 2p 223.5n 0 10p
-rusage time
+rusage all
 
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

@@ -11,6 +11,16 @@ from model.chain import VECTORS, ChainRun  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
 
+USAGE = {
+    "cpu": r"Total analysis time \(seconds\)",
+    "transient": r"Transient analysis time",
+    "load": r"Transient load time",
+    "points": r"Transient timepoints",
+    "iterations": r"Transient iterations",
+    "rejected": r"Rejected timepoints",
+}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"chain: reading {folder / 'chain.txt'}", file=sys.stderr)
@@ -19,11 +29,20 @@ def main():
     for name, value in run.figures().items():
         print(f"{name} = {value:.4f}")
 
-    # report the simulator's own CPU time of the transient
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", (folder / "run.log").read_text())
-    if not match:
-        raise SystemExit("chain: no analysis time in run.log")
-    print(f"chain_cpu_s = {float(match.group(1)):.1f}")
+    # report the simulator's own CPU time of the transient and where it went
+    log = (folder / "run.log").read_text()
+    usage = {}
+    for name, pattern in USAGE.items():
+        match = re.search(pattern + r"\s*=\s*([0-9.eE+-]+)", log)
+        if not match:
+            raise SystemExit(f"chain: no '{pattern}' in run.log")
+        usage[name] = float(match.group(1))
+    print(f"chain_cpu_s = {usage['cpu']:.1f}")
+    cycles = (run.time[-1] - run.time[0]) * run.plan.flo
+    print(f"chain_points_per_lo_cycle = {usage['points'] / cycles:.1f}")
+    print(f"chain_iterations_per_point = {usage['iterations'] / usage['points']:.2f}")
+    print(f"chain_rejected_points = {usage['rejected']:.0f}")
+    print(f"chain_load_share = {usage['load'] / usage['transient']:.3f}")
 
 
 if __name__ == "__main__":

@@ -31,9 +31,9 @@ def resolved(path):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(folder, title, body):
+def write_deck(folder, title, body, header=None):
     """Deck with the corner header and the cells that signoff supplies."""
-    header = os.environ.get("SIGNOFF_HEADER")
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")

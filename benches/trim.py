@@ -120,10 +120,15 @@ def main():
         "hr5_pre_q_db": pre.hr_db("vq", "fifth"),
         "hr3_post_i_db": post.hr_db("vi", "third"),
         "hr3_post_q_db": post.hr_db("vq", "third"),
+        "hr5_post_i_db": post.hr_db("vi", "fifth"),
+        "hr5_post_q_db": post.hr_db("vq", "fifth"),
+        "irr_pre_db": pre.irr_db(),
+        "irr_post_db": post.irr_db(),
     }
     figures["hr3_pre_db"] = worst(figures["hr3_pre_i_db"], figures["hr3_pre_q_db"])
     figures["hr5_pre_db"] = worst(figures["hr5_pre_i_db"], figures["hr5_pre_q_db"])
     figures["hr3_post_db"] = worst(figures["hr3_post_i_db"], figures["hr3_post_q_db"])
+    figures["hr5_post_db"] = worst(figures["hr5_post_i_db"], figures["hr5_post_q_db"])
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     for (quadrature, side), code in codes.items():

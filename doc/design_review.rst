@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, and again by reading the 
 specification after the first review. Each row gives the failing case in short, how severe it
 is, the fix that the design carries, and the test or run of this project that covers it. Rows
 DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
-the bin plan was coded.
+the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
+netlists, benches and notes and ran the chain.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,58 @@ the bin plan was coded.
      - None in the bin plan. The chain is fully differential, so second-order products are held
        down by its symmetry, and the harmonic tones reach the IF some 70 dB below the wanted one.
      - ``tests/test_bins.py`` lists exactly these three collisions, so a change of plan shows.
+   * - DR15
+     - The trim solves, and HR3 after trim is read, in a window that opens 40 ns into a run whose
+       transconductor outputs drift for 240 ns after the LO starts. With the harmonic tones removed
+       the output at bin 3 read -52.5 dBc in that window, as high as the 55.7 dB figure itself.
+     - blocker
+     - The quad inputs have a DC path to VCM (50 and 35 kohm, sized per unit), so the operating
+       point starts them where they run and nothing is left to settle.
+     - ``floor`` and the row ``settle_floor`` (75 dB at every corner). The recorded settled-state
+       runs are in the README.
+   * - DR16
+     - The trim moves the outer paths about four steps and can give I and Q different codes, which
+       costs HR5 and IRR, and neither was printed after trim.
+     - major
+     - ``trim`` prints HR5 and IRR after trim, the lower of I and Q on every sample.
+     - Rows ``hr5_post`` and ``irr_post``, 30 dB on every sample.
+   * - DR17
+     - The TIA benches loaded the TIA with hand copies of the coupling network that had gone stale
+       (4 and 6 pF against 6 and 8.5 pF), so the trim's IF frame was 3 to 4 degrees off.
+     - minor
+     - ``tia_loop`` and ``tia_load`` instance the real ``cherm_quadrature`` biased by
+       ``cherm_bias``.
+     - ``tia_loop``, ``tia_ac`` and the trim's IF phase.
+   * - DR18
+     - The start-up row timed the reference core with one finger on VBP, while VBP feeds twelve
+       gate networks of 200 kohm into 1 pF. A finger settles at 1.42 us, not 0.13 us.
+     - major
+     - ``startup`` times the center finger current of both quadratures with their real gate
+       networks and TIAs.
+     - Row ``startup`` (2 us).
+   * - DR19
+     - The counter bench started only from 0100, while 1001 and 1101 take five clocks.
+     - minor
+     - ``lo_recovery`` starts from each of the eight invalid states in one session.
+     - Rows ``lo_recovery`` (worst of eight) and ``lo_sequence``.
+   * - DR20
+     - The nominal chain reads HR3 near 40.5 dB at mid-code where 17:12 allows 70.8 dB, so the trim
+       spends about four steps on design error.
+     - major
+     - Traced to the interaction of the three paths through the shared summing node and, less, to
+       unequal output load per unit. Three recorded attempts did not reach 50 dB (``doc/failures.md``).
+     - ``signoff/pending`` row ``hr3_systematic`` with the best figure.
+   * - DR21
+     - The noise bench read the baseband noise with the coupling capacitors open, so the OTA's noise
+       gain was about 1.2 against about 3 in operation.
+     - minor
+     - The operating source admittance of the quads is folded from their frozen admittance at the
+       odd LO harmonics and stands in at the TIA input while the baseband noise is read.
+     - ``noise`` prints ``noise_gain_frozen`` and ``noise_gain_used``.
+   * - DR22
+     - One chain run takes 300 to 800 CPU-s, so CI on a two-core machine nears its limit.
+     - major
+     - The chain prints its time points per LO cycle, Newton iterations per point and the share of
+       device evaluation. The trim's IF phase runs in a session of its own.
+     - ``chain_cpu_s`` and the README's CPU figures.
+

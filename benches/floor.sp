@@ -1,0 +1,25 @@
+* Cherm chain with the wanted tone alone
+.include benches/chain_circuit.sp
+.options method=gear rshunt=1e9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* remove the harmonic tones
+alterparam amp_third=0
+alterparam amp_fifth=0
+reset
+
+* settle for 40 ns, then one window of 64 LO cycles
+save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn)
+tran 2p 223.5n 0 10p
+rusage time
+
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let vrf = v(rfp) - v(rfn)
+wrdata wanted.txt vi vq vrf
+.endc
+.end

@@ -19,6 +19,8 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
+Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The quad inputs are held at VCM through 50 kohm (outer) and 35 kohm (center) of rppd, so the operating point starts them where they run and the chain needs no long settling.
+
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
 | quad | LO+ | LO- | quad | LO+ | LO- |
@@ -87,21 +89,32 @@ make test
 
 | bench | kind | what it prints |
 |---|---|---|
-| `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q |
-| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3 after trim, clip flag, chain runs used |
-| `noise` | command | DSB NF estimate at 1 MHz IF with each contribution |
-| `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz |
+| `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q, CPU time, time points per LO cycle, Newton iterations per point |
+| `floor` | deck and post script | the chain with the harmonic tones removed: output at bins 3 and 5 below the wanted tone, CG |
+| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3, HR5 and IRR after trim, clip flag, chain runs used |
+| `trim_hold` | command | nominal chain trimmed at the corner's temperature, then held at -20 and 85 C, design use only |
+| `noise` | command | DSB NF estimate at 1 MHz IF with each contribution and the OTA's noise gain |
+| `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz, with a real quadrature as the load |
 | `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
-| `startup` | deck | bias start-up time from a supply ramp, start-up branch current at the end |
-| `lo_recovery` | deck | clocks from the invalid state 0100 to the valid Johnson cycle |
+| `startup` | deck | start-up time of a transconductor finger's current from a supply ramp, start-up branch current at the end |
+| `lo_recovery` | deck | clocks from each of the eight invalid counter states to the valid Johnson cycle |
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
 | `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only |
+| `gm_match` | deck | finger current and trim slice errors in fingers over mismatch samples, design use only |
 
-`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `lo_timing` or `gm_path`, so they run only with `make bench`. Besides the locked rows, the configuration holds three rows of its own: the counter must reach the valid cycle from 0100 within five clocks and keep it, and the loaded TIA may lose at most 0.1 dB at the wanted bin.
+`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path` or `gm_match`, so they run only with `make bench`. Besides the locked rows, the configuration holds rows of its own:
+
+| row | figure | limit | why |
+|---|---|---|---|
+| lo_recovery | worst clocks to the valid cycle over the eight invalid states | 5 or less | every power-up state must join the valid cycle |
+| lo_sequence | valid sequence held for eight clocks after recovery | 1 | |
+| if_droop | loaded TIA response at bin 2 relative to DC | -0.1 dB or more | the wanted bin sits on the flat part of the IF response |
+| settle_floor | output at bins 3 and 5 with those tones removed, below the wanted tone | 75 dB or more | a floor 20 dB under a 55 dB reading moves it by at most 0.9 dB, so a slow node that comes back shows here |
+| hr5_post, irr_post | HR5 and IRR with the trim codes applied, every sample | 30 dB or more | the trim must cost no other figure |
 
 The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 40 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output.
 
-The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run in the same session, and solves the two real code steps of each quadrature. It applies the codes with `alter` in the same ngspice session, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
+The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run of the loaded TIA in a short session of its own, and solves the two real code steps of each quadrature. It applies the codes with `alter` in the same ngspice session as the mid-code run, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
 
 ## Trim register
 

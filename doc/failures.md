@@ -50,15 +50,25 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 ## Chain and trim testbenches
 
-**Third-harmonic rejection near 40 dB at mid-code without mismatch.** The nominal chain reads HR3 of 40.6 dB on I and Q at tt (`chain` in the sign-off run of the first cut), where the 17:12 weights alone allow 70.8 dB. The codes that the trim solves sit near early 20 and late 13 on every sample, so the residual is systematic and lies mostly along the axis that a common phase lag of both outer paths against the center would give. Tripling the TIA input shunt (2.5 to 7.4 pF per side) raised the nominal HR3 to 44.4 dB (`chain` at tt in a trial configuration), so part of it is the finite impedance of the shared summing node at twice the LO rate, where the paths interact through their quads. The rest is not traced yet. The trim removes it on every sample (HR3 after trim 56.2 to 65.2 dB), and the cause is still open.
+**IF phase from the chain's own operating point.** The first trim bench injected a test current at the TIA summing nodes of the chain and read the IF phase in an `.ac` run. The LO generator has no defined state in an operating point, so some quads loaded the summing nodes and the phase at bin 2 read -52 degrees instead of about -9.5. The third-harmonic frame, which takes three times the bin 2 phase, was then 80 degrees off. The IF phase now comes from a loaded TIA (`benches/tia_load.sp`), the same circuit that `tia_ac` measures.
 
-**IF phase from the chain's own operating point.** The first trim bench injected a test current at the TIA summing nodes of the chain and read the IF phase in an `.ac` run. The LO generator has no defined state in an operating point, so some quads loaded the summing nodes and the phase at bin 2 read -52 degrees instead of about -9.5. The third-harmonic frame, which takes three times the bin 2 phase, was then 80 degrees off. The IF phase now comes from a loaded TIA beside the chain in the same session (`benches/tia_load.sp`), the same circuit that `tia_ac` measures.
+**Loaded TIA beside every trim chain run.** The loaded TIA for the IF phase sat in the trim session's own deck, so its devices were evaluated at every time point of both chain runs. Once it carried a whole quadrature as its load (123 transistors), that was a fifth more devices per run. It now runs in a short session of its own. Its instances never shared the chain's mismatch draws anyway, because they are other instances.
 
 **Operating point of the chain at ss_cold and ff_cold.** With `rshunt=1e12` the chain's operating point failed gmin and source stepping at ss_cold and ff_cold and fell back to a transient operating point, because the dynamic nodes of the TSPC flip-flops float with the clock low. The chain, the trim session and the LO benches now set `rshunt=1e9`, with which the operating point converges at every corner. One gigaohm to ground leaks a 2 fF dynamic node with a 2 us time constant, far longer than a clock period, and shifts the 200 kohm gate-bias nodes by 0.02%.
 
 **Chain run over its CPU budget.** One chain run took 297 CPU-seconds at tt in the CI run of commit a1995f6, against a budget of 180. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
 
-**Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors (200 kohm into about 1 pF) settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. In one run at tt analysed from 40, 80 and 119 ns (a trial deck that ran to 303.5 ns), HR3 read 42.8 and 39.3 dB on I and Q, then 40.9 and 40.8, then 40.4 and 41.1, and IRR read 65.6, 69.4 and 80.8 dB. Conversion gain moved by 0.03 dB. A later window costs a third more CPU per chain run, so the window stays at 40 ns and the error is open. Both trim runs of a sample start from the same state, so the solve sees the same drift in both.
+**Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. A run of the nominal chain at tt to 400 ns (`drift` in a design configuration, 2026-12-20) read HR3 of 42.8 and 39.3 dB on I and Q from 40 ns and 40.6 and 40.7 dB from 217 ns, and IRR of 65.6 against 87.5 dB. The same run saved the bias nodes. The operating point leaves every LO line low, because the TSPC nodes float, so all quads are off and the quad side of each output coupling capacitor sits near 60 mV. The first LO cycles pull those plates to VCM and the summing nodes dip to 225 mV, which kicks the transconductor outputs from 722 to 858 mV. The NMOS self-bias loop (200 kohm into the 1 pF input coupling, against the 8.5 pF output coupling) then rings down to 692 mV at 80 ns and settles at 722 mV by 240 ns. The quad inputs now have a DC path to VCM, so the operating point starts them where they run. See the next note for the resistor sizes.
+
+**Equal quad-input resistors cost 2 dB of HR3.** The first DC path was 200 kohm of rppd from every quad input to VCM. The drift was gone (windows from 40 to 247 ns agreed within 0.03 dB in HR3 and HR5), but HR3 at mid-code fell from 40.6 to 38.6 dB and HR5 from 60.1 to 55.2 dB (`chain` at tt in design configurations, 2026-12-20). The 390 um resistor body puts the same capacitance on a 12-unit and a 17-unit quad input, and while a quad is open between its LO phases that node alone holds the path's current. A run with no resistor and the quad inputs started at VCM by `.ic` read 40.65 dB, and a decoupled VCM changed nothing, which located the loss. The resistors are now 97.5 um long and 0.5 um (outer) or 0.71 um (center) wide, so their conductance and body capacitance per unit are equal in every path. HR3 reads 40.3 dB and HR5 58.3 dB.
+
+**Third-harmonic rejection near 40 dB at mid-code, three attempts.** The settled nominal chain reads HR3 of 40.3 dB at tt where the 17:12 weights allow 70.8 dB. An `.ac` run with the LO frozen and one path at a time (`path_ac` in a design configuration) puts the outer paths 1.2 degrees behind the center at 3 fLO and predicts 48.8 dB, so most of the residual comes from the switching itself. Each attempt below is one chain run at tt without mismatch (2026-12-20).
+
+1. Twenty-one dummy center fingers, always off, to give the center path the drain load per unit of an outer path at mid-code (75 fingers for 60 on). HR3 rose by 1.3 dB, but HR5 fell by 6.5 dB to 48.8 dB. Rejected.
+2. LO pulse width, with ideal LO sources standing in for the generator. At 176 degrees (the generator's width at 0.8 V) HR3 read 38.3 dB, as with the generator. At 184 degrees, where both switch pairs of a quad overlap, it fell to 28.1 dB, because each overlap shorts the shared summing nodes and steals the other paths' current. At 170 degrees HR3 rose by only 0.6 dB, although HR5 rose by 11 dB. The LO width is not the cause. The generator keeps its width.
+3. The TIA input shunt raised from 2.5 to 10 pF per side. HR3 rose by 4.9 dB to 45.2 dB and HR5 fell by 3.4 dB. The paths interact through the finite impedance of the shared summing node at the LO harmonics, where each path's output impedance takes a share of the current that depends on the other paths' switching. A shunt that large drops the TIA loop gain at bin 5 far under its 10 dB budget, so it is not taken.
+
+The remainder stays open with its cause. The trim removes it on every sample, and the nominal I and Q codes are equal (early 20, late 13), so the trim costs no IRR on the nominal chain.
 
 ## Testbench pitfalls
 
@@ -69,3 +79,8 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 **One AC point where two were asked for.** `ac lin 2` between the bin 2 and bin 3 frequencies gave one data row, and the IF phase read failed. Each frequency now has its own `ac lin 1` run.
 
 **Includes and supply parameters in decks.** signoff inlines a deck's `.include` of a project-relative path but dropped one written with `$ROOT`, so the TIA testbenches include `benches/tia_load.sp` by its relative path. Inside `.control`, `{vdd}` is not the parameter, so benches read `v(vdd)`. In control scripts `<` and `>` are redirections, so comparisons use `lt` and `gt`. Every `meas` prints its own `name = value` line, which signoff judges, so measure results carry names apart from the echoed figures.
+
+**Start-up bench read operating-point values after the transient.** The start-up deck used `$&vbp_op` after `tran` and ngspice answered "no such variable", because `tran` makes a new current plot and the vectors of the `op` plot are out of reach. The values are carried across in control variables with `set`, as the reference current already was.
+
+**Noise-gain probe not placed in the TIA.** The noise bench copies `cherm_tia` with zero-volt probes in series with the OTA inputs by a regular expression, and stopped with "cannot place the noise gain probe". A word boundary never holds before the dot of `.subckt` at the start of a line, and the pattern lacked the multi-line flag. It is anchored with `^` now, and the bench's own count check still fails when the copy does not apply.
+
