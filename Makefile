@@ -4,16 +4,17 @@ PYTHON ?= python3
 CONFIG := signoff/cherm.toml
 CORNER ?= tt
 
-.PHONY: test pytest signoff chain bench pending clean
+.PHONY: test pytest signoff chain bench crossings pending clean layout extract
 
-# pytest cases of the model and measurement code, then every sign-off check
-test: pytest signoff
+# pytest cases of the model and measurement code, the drawn core, then every sign-off check
+test: pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/cherm_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -24,6 +25,21 @@ chain:
 # any one bench at one corner: make bench BENCH=tia_loop CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# shortest benches of every block at the crossed corners, outside CI, into build/crossings
+crossings:
+	$(PYTHON) crossings/run.py
+
+# quadrature core layout, written to build/layout/cherm_core.gds
+layout:
+	rm -f build/layout/cherm_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cherm_core.tcl < /dev/null
+	test -s build/layout/cherm_core.gds
+
+# extracted core with its parallel fingers merged, the netlist that the benches simulate
+extract: layout
+	signoff extract signoff/cherm_core.toml cherm_core
+	$(PYTHON) layout/merge_extracted.py build/extracted/cherm_core.spice build/extracted/cherm_core.merged.spice
 
 pending:
 	@cat signoff/pending

@@ -1,178 +1,186 @@
 Cherm transconductor paths into their quads
-.option reltol=1e-4
 
-* supplies, one per path so each path's power is read alone
-vddc vddc 0 {vdd}
-vddo vddo 0 {vdd}
-vddb vddb 0 {vdd}
-vss vss 0 0
+.include cells/cherm_quadrature.sp
 
-* VBP from a replica stack fed with 40 uA
-ibias vbp vss dc 40u
-xhr hr vss vddb vddb sg13_lv_pmos w=4.8u l=0.13u ng=8
-xpr vbp vbp hr vddb sg13_lv_pmos w=2.4u l=0.13u ng=8
-xcvbp vbp vss cap_cmim w=60u l=60u
+* supplies, the core alone on its own source
+VCORE vcore 0 {vdd}
+VBIAS vdd 0 {vdd}
+
+* bias, TIA sinks returned to the supply
+XBIAS vdd 0 vbp vcm vdd vdd cherm_bias
 
 * RF source, 50 ohm per side
-vrfp srcp vss dc 0 ac 0.5
-vrfn srcn vss dc 0 ac 0.5 180
-rsp srcp rfp 50
-rsn srcn rfn 50
+VRFP srcp 0 dc 0 ac 0.5
+VRFN srcn 0 dc 0 ac 0.5 180
+RSP srcp rfp 50
+RSN srcn rfn 50
 
 * input current probes
-vicp rfp rfcp 0
-vicn rfn rfcn 0
-viop rfp rfop 0
-vion rfn rfon 0
+VIRP rfp inp 0
+VIRN rfn inn 0
 
-* mid-code trim
-vt4 t4 vss {vdd}
-vt3 t3 vss 0
-vt2 t2 vss 0
-vt1 t1 vss 0
-vt0 t0 vss 0
+* static LO levels, one quad on at a time
+VLPE lope 0 0
+VLNE lone 0 0
+VLPC lopc 0 {vdd}
+VLNC lonc 0 0
+VLPL lopl 0 0
+VLNL lonl 0 0
 
-* paths under test
-xcenter vddc vss rfcp rfcn vbp ocp ocn cherm_gm_center
-xouter vddo vss rfop rfon vbp oop oon t4 t3 t2 t1 t0 cherm_gm_outer
+* trim words, both outer paths at mid-code
+VTE4 te4 0 {vdd}
+VTE3 te3 0 0
+VTE2 te2 0 0
+VTE1 te1 0 0
+VTE0 te0 0 0
+VTL4 tl4 0 {vdd}
+VTL3 tl3 0 0
+VTL2 tl2 0 0
+VTL1 tl1 0 0
+VTL0 tl0 0 0
 
-* own quad per path, LOP high
-xqc ocp ocn qcp qcn vddb vss vss cherm_quad units=17 ng=10
-xqo oop oon qop qon vddb vss vss cherm_quad units=12 ng=8
+XQ vcore 0 inp inn vbp vcm lope lone lopc lonc lopl lonl
++ te4 te3 te2 te1 te0 tl4 tl3 tl2 tl1 tl0 sump sumn cherm_quadrature
 
-* TIA input modelled as 20 ohm into 0.3 V
-rtcp qcp tcp 20
-rtcn qcn tcn 20
-rtop qop top 20
-rton qon ton 20
-vtcp tcp vss dc 0.3 ac 0
-vtcn tcn vss dc 0.3 ac 0
-vtop top vss dc 0.3 ac 0
-vton ton vss dc 0.3 ac 0
+* TIA input modelled as 20 ohm into its common mode, a quarter of VDD as VCM
+RTP sump tp 20
+RTN sumn tn 20
+VTP tp 0 dc {vdd/4} ac 0
+VTN tn 0 dc {vdd/4} ac 0
 
 .control
 set num_threads=1
-let w = 2*pi*350e6
-set omega = $&w
+option reltol=1e-4
+let omega = 2*pi*350e6
 
-* read DC power and finger current at mid-code
+* read power and finger current at mid-code
+echo "solving the operating point"
 op
-let pc = -i(vddc)*v(vddc)
-let po = -i(vddo)*v(vddo)
-let gm_power_mw = 2*(pc + 2*po)*1e3
-let ifinger_ua = -i(vddc)/170*1e6
-let ifinger_outer_ua = -i(vddo)/120*1e6
-let vraw = v(xcenter.rawp)
-let vsd = v(xcenter.xslice.head) - v(xcenter.rawp)
-set vsupply = $&v(vddc)
+let vs = v(vdd)
+set vsupply = $&vs
+* Power and input capacitance are doubled, because the mixer has two quadratures on the same RF pins.
+let gm_power_mw = -2*i(vcore)*v(vcore)*1e3
+let icenter = abs(@n.xq.xcore.xmpp_c.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_c.nsg13_lv_pmos[ids])
+let iearly = abs(@n.xq.xcore.xmpp_e.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_e.nsg13_lv_pmos[ids])
+let ifinger_ua = icenter/170*1e6
+let ifinger_outer_ua = iearly/88*1e6
+let vraw = v(xq.rawp_c)
+let vsd = v(xq.xcore.head_c) - v(xq.rawp_c)
 echo "gm_power_mw = $&gm_power_mw"
 echo "ifinger_ua = $&ifinger_ua"
-echo "outer finger current $&ifinger_outer_ua uA, raw output $&vraw V, PMOS drain-source $&vsd V"
+echo "outer fixed finger $&ifinger_outer_ua uA, center raw output $&vraw V, PMOS drain-source $&vsd V"
 
-* run each code twice, RF drive for the load current, then load-side drive for the output impedance
-set gcen = ( )
-set gout = ( )
-set ratio = ( )
-set rcen = ( )
-set ccen = ( )
-set cout = ( )
+* check that quads with both LO lines low pass no differential current
+alter vlpc dc = 0
+ac lin 1 350meg 350meg
+let leak = mag((i(vtp) - i(vtn))/(v(rfp) - v(rfn)))
+echo "output current with every quad off $&leak S"
+
+* read the input capacitance with every quad on its LO+ half
+alter vlpe dc = $vsupply
+alter vlpc dc = $vsupply
+alter vlpl dc = $vsupply
+ac lin 1 350meg 350meg
+let cin_ff = 2*imag((i(virp) - i(virn))/(v(rfp) - v(rfn)))/omega*1e15
+echo "cin_ff = $&cin_ff"
+
+* Each code is read twice per path, first with the RF drive for the load current and then with the
+* drive on the load side for the path's own output impedance. Only the path under test has a quad on.
+set gms = ( )
+set routs = ( )
+set ratios = ( )
 foreach code 16 17 0 31
-  echo "code $code"
   let c = $code
-  let b4 = floor(c/16)
-  let b3 = floor((c - 16*b4)/8)
-  let b2 = floor((c - 16*b4 - 8*b3)/4)
-  let b1 = floor((c - 16*b4 - 8*b3 - 4*b2)/2)
-  let b0 = c - 16*b4 - 8*b3 - 4*b2 - 2*b1
-  let level = b4*$vsupply
-  alter vt4 dc = $&level
-  let level = b3*$vsupply
-  alter vt3 dc = $&level
-  let level = b2*$vsupply
-  alter vt2 dc = $&level
-  let level = b1*$vsupply
-  alter vt1 dc = $&level
-  let level = b0*$vsupply
-  alter vt0 dc = $&level
+  let bit4 = floor(c/16)
+  let bit3 = floor((c - 16*bit4)/8)
+  let bit2 = floor((c - 16*bit4 - 8*bit3)/4)
+  let bit1 = floor((c - 16*bit4 - 8*bit3 - 4*bit2)/2)
+  let bit0 = c - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+  let level = bit4*$vsupply
+  alter vte4 dc = $&level
+  alter vtl4 dc = $&level
+  let level = bit3*$vsupply
+  alter vte3 dc = $&level
+  alter vtl3 dc = $&level
+  let level = bit2*$vsupply
+  alter vte2 dc = $&level
+  alter vtl2 dc = $&level
+  let level = bit1*$vsupply
+  alter vte1 dc = $&level
+  alter vtl1 dc = $&level
+  let level = bit0*$vsupply
+  alter vte0 dc = $&level
+  alter vtl0 dc = $&level
 
-  alter @vrfp[acmag] = 0.5
-  alter @vrfn[acmag] = 0.5
-  alter @vtcp[acmag] = 0
-  alter @vtcn[acmag] = 0
-  alter @vtop[acmag] = 0
-  alter @vton[acmag] = 0
-  ac lin 1 350meg 350meg
-  let vin = v(rfp) - v(rfn)
-  let vrc = v(xcenter.rawp) - v(xcenter.rawn)
-  let vro = v(xouter.rawp) - v(xouter.rawn)
-  let ilc = i(vtcp) - i(vtcn)
-  let ilo = i(vtop) - i(vton)
-  let cc = imag((i(vicp) - i(vicn))/vin)/$omega
-  let co = imag((i(viop) - i(vion))/vin)/$omega
-  set ccen = ( $ccen $&cc )
-  set cout = ( $cout $&co )
-  let a = real(vin)
-  set vinr = $&a
-  let a = imag(vin)
-  set vini = $&a
-  let a = real(vrc)
-  set vrcr = $&a
-  let a = imag(vrc)
-  set vrci = $&a
-  let a = real(vro)
-  set vror = $&a
-  let a = imag(vro)
-  set vroi = $&a
-  let a = real(ilc)
-  set ilcr = $&a
-  let a = imag(ilc)
-  set ilci = $&a
-  let a = real(ilo)
-  set ilor = $&a
-  let a = imag(ilo)
-  set iloi = $&a
-
-  alter @vrfp[acmag] = 0
-  alter @vrfn[acmag] = 0
-  alter @vtcp[acmag] = 0.5
-  alter @vtcn[acmag] = -0.5
-  alter @vtop[acmag] = 0.5
-  alter @vton[acmag] = -0.5
-  ac lin 1 350meg 350meg
-  let zoc = -(v(xcenter.rawp) - v(xcenter.rawn))/(i(vtcp) - i(vtcn))
-  let zoo = -(v(xouter.rawp) - v(xouter.rawn))/(i(vtop) - i(vton))
-  let vin = $vinr + j($vini)
-  let vrc = $vrcr + j($vrci)
-  let vro = $vror + j($vroi)
-  let ilc = $ilcr + j($ilci)
-  let ilo = $ilor + j($iloi)
-  let gc = mag((ilc + vrc/zoc)/vin)
-  let go = mag((ilo + vro/zoo)/vin)
-  let rc = mag(zoc)
-  let ro = mag(zoo)
-  let ratc = rc/mag(vrc/ilc)
-  let rato = ro/mag(vro/ilo)
-  let rat = ratc
-  if rato < ratc
-    let rat = rato
+  set paths = ( e l )
+  if $code eq 16
+    set paths = ( c e l )
   end
-  set gcen = ( $gcen $&gc )
-  set gout = ( $gout $&go )
-  set rcen = ( $rcen $&rc )
-  set ratio = ( $ratio $&rat )
-  echo "  center $&gc S, rout $&rc ohm, ratio $&ratc; outer $&go S, rout $&ro ohm, ratio $&rato"
+  foreach path $paths
+    alter vlpe dc = 0
+    alter vlpc dc = 0
+    alter vlpl dc = 0
+    alter vlp$path dc = $vsupply
+
+    alter @vrfp[acmag] = 0.5
+    alter @vrfn[acmag] = 0.5
+    alter @vtp[acmag] = 0
+    alter @vtn[acmag] = 0
+    ac lin 1 350meg 350meg
+    let vin = v(rfp) - v(rfn)
+    let vraw = v(xq.rawp_$path) - v(xq.rawn_$path)
+    let iload = i(vtp) - i(vtn)
+    let a = real(vin)
+    set vin_re = $&a
+    let a = imag(vin)
+    set vin_im = $&a
+    let a = real(vraw)
+    set vraw_re = $&a
+    let a = imag(vraw)
+    set vraw_im = $&a
+    let a = real(iload)
+    set iload_re = $&a
+    let a = imag(iload)
+    set iload_im = $&a
+
+    alter @vrfp[acmag] = 0
+    alter @vrfn[acmag] = 0
+    alter @vtp[acmag] = 0.5
+    alter @vtn[acmag] = -0.5
+    ac lin 1 350meg 350meg
+    let zout = -(v(xq.rawp_$path) - v(xq.rawn_$path))/(i(vtp) - i(vtn))
+    let vin = $vin_re + j($vin_im)
+    let vraw = $vraw_re + j($vraw_im)
+    let iload = $iload_re + j($iload_im)
+    let gm = mag((iload + vraw/zout)/vin)
+    let rout = mag(zout)
+    let ratio = rout/mag(vraw/iload)
+    set gms = ( $gms $&gm )
+    set routs = ( $routs $&rout )
+    set ratios = ( $ratios $&ratio )
+    echo "code $code path $path: gm $&gm S, rout $&rout ohm, ratio $&ratio"
+  end
 end
 
-* figures
-let gm_unit_ms = $gcen[1]/17*1e3
-let gm_outer_unit_ms = $gout[1]/12*1e3
-let outer_to_center = $gout[1]/$gcen[1]
-let trim_step_pct = ($gout[2]/$gout[1] - 1)*100
-let gm_code0_ratio = $gout[3]/$gout[1]
-let gm_code31_ratio = $gout[4]/$gout[1]
-let rout_ratio = $ratio[1]
-let rout_center_ohm = $rcen[1]
-let cin_ff = 2*($ccen[1] + 2*$cout[1])*1e15
+* Entries run center, early, late at code 16, then early and late at codes 17, 0 and 31.
+let gm_unit_ms = $gms[1]/17*1e3
+let gm_outer = ($gms[2] + $gms[3])/2
+let gm_outer_unit_ms = gm_outer/12*1e3
+let outer_to_center = gm_outer/$gms[1]
+let trim_step_pct = (($gms[4] + $gms[5])/2/gm_outer - 1)*100
+let gm_code0_ratio = ($gms[6] + $gms[7])/2/gm_outer
+let gm_code31_ratio = ($gms[8] + $gms[9])/2/gm_outer
+let rout_ratio = $ratios[1]
+if $ratios[2] lt rout_ratio
+  let rout_ratio = $ratios[2]
+end
+if $ratios[3] lt rout_ratio
+  let rout_ratio = $ratios[3]
+end
+let rout_center_ohm = $routs[1]
+let step_early = ($gms[4]/$gms[2] - 1)*100
+let step_late = ($gms[5]/$gms[3] - 1)*100
+echo "mid-code early $gms[2] S, late $gms[3] S, trim step early $&step_early %, late $&step_late %"
 echo "gm_unit_ms = $&gm_unit_ms"
 echo "gm_outer_unit_ms = $&gm_outer_unit_ms"
 echo "outer_to_center = $&outer_to_center"
@@ -181,7 +189,6 @@ echo "gm_code0_ratio = $&gm_code0_ratio"
 echo "gm_code31_ratio = $&gm_code31_ratio"
 echo "rout_ratio = $&rout_ratio"
 echo "rout_center_ohm = $&rout_center_ohm"
-echo "cin_ff = $&cin_ff"
 rusage time
 .endc
 .end

@@ -51,16 +51,18 @@ XCON_E rawn_e inn_e cap_cmim w=63.2u l=63.2u
 XCOP_L rawp_l inp_l cap_cmim w=63.2u l=63.2u
 XCON_L rawn_l inn_l cap_cmim w=63.2u l=63.2u
 
-* quad inputs held at VCM, 50 kohm for the outer paths and 35 kohm for the center
+* quad inputs held at VCM, 100 kohm for the outer paths and 71 kohm for the center
 * The quad side of each coupling capacitor has no DC path while the LO is stopped, so the
 * operating point left it near ground and the first LO cycles pulled it to VCM through the
 * transconductor's self-bias loop, which took 200 ns to settle. The resistors start it where
-* it runs. Their width scales with the path weight, so that their conductance and their body
-* capacitance per unit are equal in every path. Equal 200 kohm resistors cost 2 dB of HR3.
-XRQP_C inp_c VCM VSS rppd w=0.71u l=97.5u b=0
-XRQN_C inn_c VCM VSS rppd w=0.71u l=97.5u b=0
-XRQP_E inp_e VCM VSS rppd w=0.5u l=97.5u b=0
-XRQN_E inn_e VCM VSS rppd w=0.5u l=97.5u b=0
-XRQP_L inp_l VCM VSS rppd w=0.5u l=97.5u b=0
-XRQN_L inn_l VCM VSS rppd w=0.5u l=97.5u b=0
+* it runs. Their width scales with the path weight, so that their conductance and body
+* capacitance per unit are equal in every path. Longer ones cost HR3 through their body
+* capacitance, and shorter ones load the TIA input enough to droop the IF response at
+* sf and 85 C.
+XRQP_C inp_c VCM VSS rppd w=0.71u l=195u b=0
+XRQN_C inn_c VCM VSS rppd w=0.71u l=195u b=0
+XRQP_E inp_e VCM VSS rppd w=0.5u l=195u b=0
+XRQN_E inn_e VCM VSS rppd w=0.5u l=195u b=0
+XRQP_L inp_l VCM VSS rppd w=0.5u l=195u b=0
+XRQN_L inn_l VCM VSS rppd w=0.5u l=195u b=0
 .ends cherm_quadrature

@@ -6,7 +6,7 @@ specification after the first review. Each row gives the failing case in short, 
 is, the fix that the design carries, and the test or run of this project that covers it. Rows
 DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
-netlists, benches and notes and ran the chain.
+netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -165,4 +165,19 @@ netlists, benches and notes and ran the chain.
      - The chain prints its time points per LO cycle, Newton iterations per point and the share of
        device evaluation. The trim's IF phase runs in a session of its own.
      - ``chain_cpu_s`` and the README's CPU figures.
+   * - DR23
+     - At the crossed corner ss_hot_bcs the chain reads 17.4 dB of gain against 18 dB, because the
+       finger's gm does not follow the bias current when the reference resistor is low and the
+       PMOS keeps 0.23 V of drain-source voltage.
+     - major
+     - None yet. NMOS degeneration by an rppd resistor of the R_F type and a reference pair of
+       finger-type devices are proposed.
+     - ``make crossings`` and ``doc/crossings.md``, and the row ``crossing_cg_ss_hot_bcs`` in
+       ``signoff/pending``.
+   * - DR24
+     - At the crossed corner sf_1v08_hot the loaded TIA lost 0.112 dB at bin 2 against the 0.1 dB
+       of ``if_droop``, because the first quad-input resistors loaded each TIA input with 14.6 kohm.
+     - minor
+     - The quad-input resistors are 71 and 100 kohm, which reads -0.088 dB there.
+     - ``make crossings`` (TIA), row ``if_droop`` at the locked corners.
 

@@ -67,9 +67,32 @@ In the same run one chain transient took 297 CPU-seconds at tt (263 to 373 s ove
 
 Every row that is not met yet, every part that is not built yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdict.
 
+## Design records
+
+These runs were made once while designing, outside CI, and come from the schematic at tt, 1.2 V, without mismatch, on 2026-12-20, with the cells of this commit.
+
+The chain reads a settled circuit from 40 ns on. The nominal chain trimmed with the codes that the trim bench solves at tt (early 20 and late 13 on I and on Q) was run to 423.5 ns and read in windows of 64 LO cycles opening at 40 and at 240 ns:
+
+| window | CG I / Q (dB) | HR3 I / Q (dB) | HR5 I / Q (dB) |
+|---|---|---|---|
+| from 40 ns | 21.8576 / 21.8574 | 60.06 / 59.78 | 47.55 / 47.45 |
+| from 240 ns | 21.8581 / 21.8579 | 60.05 / 59.74 | 47.56 / 47.46 |
+
+With the harmonic tones removed (the `floor` deck run to 423.5 ns), the output at bins 3 and 5 was 94.8 dB or more below the wanted tone from 40 ns and 121 dB or more from 240 ns, and CG moved by 0.0005 dB between the windows. Before the quad inputs had their DC path, the same reading gave -52.5 dBc at bin 3 in the 40 ns window, and HR3 read 42.8 and 39.3 dB there against 40.6 and 40.7 dB settled (Design failures, Chain and trim testbenches).
+
+The nominal chain reads HR3 of 39.7 dB at mid-code. The trim at 27 C (`trim_hold`, codes early 20 and late 13 on I and Q) gives the following, with the codes held at both ends of the temperature range:
+
+| temperature | HR3 (dB) | HR5 (dB) | IRR (dB) |
+|---|---|---|---|
+| -20 C, codes held | 59.2 | 47.0 | 78.5 |
+| 27 C, trimmed here | 59.8 | 47.4 | 91.6 |
+| 85 C, codes held | 57.7 | 46.7 | 85.5 |
+
+A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
+
 ## Using it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Python 3 with numpy and scipy (pytest for the tests), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Magic, KLayout and netgen, Python 3 with numpy and scipy (pytest for the tests), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
 Simulate the whole chain at typical and print its figures:
 
@@ -77,13 +100,20 @@ Simulate the whole chain at typical and print its figures:
 make chain
 ```
 
-Run the tests (the pytest cases of the model and measurement code, then `signoff run signoff/cherm.toml` whole):
+Draw the quadrature core into `build/layout/`, then extract it and merge its parallel fingers into the netlist that the benches simulate (`build/extracted/cherm_core.merged.spice`):
+
+```
+make layout
+make extract
+```
+
+Run the tests (the pytest cases of the model and measurement code, the layout and its extraction, then `signoff run` whole on `signoff/cherm.toml` and on `signoff/cherm_core.toml`):
 
 ```
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in `doc/crossings.md`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
 ## Testbenches
 
@@ -136,8 +166,10 @@ A frame is 20 bits, shifted in MSB first in the word order I early, I late, Q ea
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file, with the reason for each size beside the device |
+| `layout/` | the Magic Tcl script of the quadrature core, the merge of its extracted fingers and the layout plot |
 | `benches/` | ngspice decks and the command benches |
 | `model/` | the behavioural model and measurement code |
-| `tests/` | pytest cases, with inputs written here in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `doc/` | design review, design failures and plots |
+| `tests/` | pytest cases, with inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
+| `crossings/` | the crossed corners and their run script, outside CI |
+| `doc/` | design review, design failures, crossed corners and plots |

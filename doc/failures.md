@@ -4,13 +4,15 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 ## Transconductors and quads
 
-**Transconductance 40% over target with a small-drop footer.** With the NMOS gate fully driven and a footer of 12 mV drop, a unit slice gave 0.40 mS per side at 350 MHz against 0.29 mS (`gm_path` at tt). The PMOS finger (0.3/0.13 um at 5 uA) sits near gm/I = 8.3 in the PSP model, not 5, so it alone gives 0.20 mS per unit. The footers were split per side and lengthened to 0.3/2.0 um per finger, so their on-resistance (about 0.1 V drop) degenerates the NMOS to about a third of its gm. A unit now gives 0.297 mS at tt and 0.289 mS at ss_cold. A capacitive divider at the NMOS gate was rejected, because the 200 kohm self-bias resistor's noise then reaches the order of the source noise at 150 MHz.
+**Transconductance 40% over target with a small-drop footer.** With the NMOS gate fully driven and a footer of 12 mV drop, a unit slice gave 0.40 mS per side at 350 MHz against 0.29 mS (`gm_path` at tt). The PMOS finger (0.3/0.13 um at 5 uA) sits near gm/I = 8.3 in the PSP model, not 5, so it alone gives 0.20 mS per unit. The footers were split per side and lengthened to 0.3/2.0 um per finger, so their on-resistance (about 0.1 V drop) degenerates the NMOS to about a third of its gm. A unit gave 0.297 mS at tt and 0.289 mS at ss_cold with an ideal 40 uA replica, and gives 0.306 mS at tt on the real bias (`gm_path`, 2026-12-20). A capacitive divider at the NMOS gate was rejected, because the 200 kohm self-bias resistor's noise then reaches the order of the source noise at 150 MHz.
 
-**Finger current sigma near 9%, not 5%.** The same gm/I of 8.3 puts the finger current sigma near 9% (A_VT of 2.2 mV um over the 0.039 um^2 finger gives 11 mV). The trim step error grows with it. It is still open and is carried by the 200-draw model run, which is not built yet.
+**Finger current sigma near 8%, not 5%.** The same gm/I of 8.3 puts the finger current sigma well above the 5% that the trim step budget assumes. A 30-sample run of one quadrature core at tt (`gm_match`, seeds 1 to 30, 2026-12-20) measured 7.95% for a single PMOS finger against the mean fixed finger, and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The kit draws its length and width mismatch once per instance, whatever `ng` is, which inflates the error of the large slices. The finger width and length stay parameters of the layout script until the model's 200-draw run decides whether the finger must grow.
 
-**Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gives 21.3.
+**Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gave 21.3 before the quad-input resistors were added.
 
-**Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm and the ratio falls to about 12 (`gm_path`). The loss is about 8% and equal between paths within 0.5%. It is still open, because wider switches load the LO buffers.
+**Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm. On the quadrature cell with its quad-input resistors the ratio is 16.6 at tt, 11.4 at ss_hot, 13.0 at ss_cold and 17.5 at ff_cold (`gm_path`, 2026-12-20), and 8.0 at the crossed corner ss_hot_bcs, where the PMOS finger keeps only 0.23 V of drain-source voltage. The loss is equal between paths within about 1%, which the trim covers. It is still open, because wider switches load the LO buffers.
+
+**Conversion gain under 18 dB at a crossed corner.** At ss_hot_bcs (ss, 1.08 V, 85 C, low resistors and capacitors) the chain reads 17.42 dB on I and 17.41 dB on Q (`make crossings`, 2026-12-20). The low reference resistor raises the finger current by 17% over ss_hot, but g_u rises by only 2% while R_F falls by 18%, so the product does not track. The 0.3/2.0 um footer drops 0.169 V there against 0.106 V at tt, which leaves the PMOS finger 0.23 V of drain-source voltage. Degenerating the NMOS with an rppd resistor of the R_F type behind a short footer switch, and a bias reference pair built from finger-type devices, are the proposed fixes. Neither is built yet.
 
 ## Bias and TIA
 
@@ -60,15 +62,29 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. A run of the nominal chain at tt to 400 ns (`drift` in a design configuration, 2026-12-20) read HR3 of 42.8 and 39.3 dB on I and Q from 40 ns and 40.6 and 40.7 dB from 217 ns, and IRR of 65.6 against 87.5 dB. The same run saved the bias nodes. The operating point leaves every LO line low, because the TSPC nodes float, so all quads are off and the quad side of each output coupling capacitor sits near 60 mV. The first LO cycles pull those plates to VCM and the summing nodes dip to 225 mV, which kicks the transconductor outputs from 722 to 858 mV. The NMOS self-bias loop (200 kohm into the 1 pF input coupling, against the 8.5 pF output coupling) then rings down to 692 mV at 80 ns and settles at 722 mV by 240 ns. The quad inputs now have a DC path to VCM, so the operating point starts them where they run. See the next note for the resistor sizes.
 
-**Equal quad-input resistors cost 2 dB of HR3.** The first DC path was 200 kohm of rppd from every quad input to VCM. The drift was gone (windows from 40 to 247 ns agreed within 0.03 dB in HR3 and HR5), but HR3 at mid-code fell from 40.6 to 38.6 dB and HR5 from 60.1 to 55.2 dB (`chain` at tt in design configurations, 2026-12-20). The 390 um resistor body puts the same capacitance on a 12-unit and a 17-unit quad input, and while a quad is open between its LO phases that node alone holds the path's current. A run with no resistor and the quad inputs started at VCM by `.ic` read 40.65 dB, and a decoupled VCM changed nothing, which located the loss. The resistors are now 97.5 um long and 0.5 um (outer) or 0.71 um (center) wide, so their conductance and body capacitance per unit are equal in every path. HR3 reads 40.3 dB and HR5 58.3 dB.
+**Equal quad-input resistors cost 2 dB of HR3.** The first DC path was 200 kohm of rppd from every quad input to VCM. The drift was gone (windows from 40 to 247 ns agreed within 0.03 dB in HR3 and HR5), but HR3 at mid-code fell from 40.6 to 38.6 dB and HR5 from 60.1 to 55.2 dB (`chain` at tt in design configurations, 2026-12-20). The 390 um resistor body puts the same capacitance on a 12-unit and a 17-unit quad input, and while a quad is open between its LO phases that node alone holds the path's current. A run with no resistor and the quad inputs started at VCM by `.ic` read 40.65 dB, and a decoupled VCM changed nothing, which located the loss. With 97.5 um long resistors 0.5 um (outer) or 0.71 um (center) wide, so that their conductance and body capacitance per unit are equal in every path, HR3 read 40.3 dB and HR5 58.3 dB. Those 35 and 50 kohm resistors load each TIA input with 14.6 kohm, and the IF response at bin 2 then missed its row at the crossed corner sf_1v08_hot (-0.112 dB). The resistors are now 195 um long (71 and 100 kohm), which reads -0.088 dB there, and HR3 of 39.8 dB and HR5 of 56.1 dB at tt. At 390 um (141 and 200 kohm) HR3 fell to 38.8 dB.
 
-**Third-harmonic rejection near 40 dB at mid-code, three attempts.** The settled nominal chain reads HR3 of 40.3 dB at tt where the 17:12 weights allow 70.8 dB. An `.ac` run with the LO frozen and one path at a time (`path_ac` in a design configuration) puts the outer paths 1.2 degrees behind the center at 3 fLO and predicts 48.8 dB, so most of the residual comes from the switching itself. Each attempt below is one chain run at tt without mismatch (2026-12-20).
+**Third-harmonic rejection near 40 dB at mid-code, three attempts.** The settled nominal chain reads HR3 of 39.8 dB at tt where the 17:12 weights allow 70.8 dB (the attempts below ran while the quad-input resistors were still changing, so each is compared with a run of the same cells without its change). An `.ac` run with the LO frozen and one path at a time (`path_ac` in a design configuration) puts the outer paths 1.2 degrees behind the center at 3 fLO and predicts 48.8 dB, so most of the residual comes from the switching itself. Each attempt below is one chain run at tt without mismatch (2026-12-20).
 
-1. Twenty-one dummy center fingers, always off, to give the center path the drain load per unit of an outer path at mid-code (75 fingers for 60 on). HR3 rose by 1.3 dB, but HR5 fell by 6.5 dB to 48.8 dB. Rejected.
-2. LO pulse width, with ideal LO sources standing in for the generator. At 176 degrees (the generator's width at 0.8 V) HR3 read 38.3 dB, as with the generator. At 184 degrees, where both switch pairs of a quad overlap, it fell to 28.1 dB, because each overlap shorts the shared summing nodes and steals the other paths' current. At 170 degrees HR3 rose by only 0.6 dB, although HR5 rose by 11 dB. The LO width is not the cause. The generator keeps its width.
-3. The TIA input shunt raised from 2.5 to 10 pF per side. HR3 rose by 4.9 dB to 45.2 dB and HR5 fell by 3.4 dB. The paths interact through the finite impedance of the shared summing node at the LO harmonics, where each path's output impedance takes a share of the current that depends on the other paths' switching. A shunt that large drops the TIA loop gain at bin 5 far under its 10 dB budget, so it is not taken.
+1. Twenty-one dummy center fingers, always off, to give the center path the drain load per unit of an outer path at mid-code (75 fingers for 60 on). HR3 rose by 1.3 dB to 39.8 dB, but HR5 fell by 6.5 dB to 48.8 dB (200 kohm quad-input resistors). Rejected.
+2. LO pulse width, with ideal LO sources standing in for the generator (200 kohm quad-input resistors). At 176 degrees (the generator's width at 0.8 V) HR3 read 38.3 dB, as with the generator. At 184 degrees, where both switch pairs of a quad overlap, it fell to 28.1 dB, because each overlap shorts the shared summing nodes and steals the other paths' current. At 170 degrees HR3 rose by only 0.6 dB, although HR5 rose by 11 dB. The LO width is not the cause. The generator keeps its width.
+3. The TIA input shunt raised from 2.5 to 10 pF per side (35 and 50 kohm quad-input resistors). HR3 rose by 4.9 dB to 45.2 dB and HR5 fell by 3.4 dB. The paths interact through the finite impedance of the shared summing node at the LO harmonics, where each path's output impedance takes a share of the current that depends on the other paths' switching. A shunt that large drops the TIA loop gain at bin 5 far under its 10 dB budget, so it is not taken.
 
 The remainder stays open with its cause. The trim removes it on every sample, and the nominal I and Q codes are equal (early 20, late 13), so the trim costs no IRR on the nominal chain.
+
+## Drawn core
+
+**Gate nets coupled through neighbouring tracks.** The first extraction of the core put about 350 fF on each gate net, mostly sidewall coupling to the neighbouring metal 2 track 0.26 um away, some of it in antiphase. The tracks are now sorted by signal class with 1.26 um between classes.
+
+**First DRC failures.** Taps too small for the active and implant minimums (Act.d, pSD.k) are now 0.3 by 0.8 um. Footers more than 20 um from a p-tap (LU.b) got a p-tap under the VSS track between the footer rows. Inverter n-tap stubs 0.21 um from footer gate stubs on the same VDD track (M1.b, V1.b) were moved, because the script's clash check compared only different nets and now also flags stubs of one net that do not coincide. Supply tracks 0.4 um wide at the pitch of 0.24 um tracks (M2.b, M2.e) are spaced by both widths, and the inverter n-taps, enclosed by 0.20 um of NWell against 0.24 um (NW.e), have 0.6 um now.
+
+**Trim slice centroids off centre.** The first grid left the trim slices' y-centroids up to 3.2 um off, because the rows had different heights, and the one-finger slices 0.057 um off in x. The slot template is now symmetric about its centre, the taps sit on slot edges and every row has the same channel heights, which cost 56 um of height. All 13 groups sit on the array centre within 0.001 um.
+
+**Script procedures named like commands.** Procedures named `switch` and `path` shadowed a Tcl command and a Magic command and stopped the script with "wrong # args". They are named `quad_switch` and `path_of`.
+
+**Extracted core too slow to simulate.** Magic writes one device for each gate, and the signoff extraction does not merge them, so the core came out as 2060 transistors against the schematic's 123. The core bench, with both quadratures on it, ran at about 21 to 25 CPU-s per simulated ns, 77 to 95 CPU-minutes per corner, and timed out at 30 and 60 minutes. `layout/merge_extracted.py` now merges the parallel fingers of each device back into one multi-finger device, drops the fully shorted dummies and keeps every capacitor, and the benches simulate that netlist (123 devices, 14.2 pF of wiring). The core bench then takes about 500 CPU-s at tt.
+
+**Paths coupled through the drawn core.** On the first drawn core the nominal chain read HR3 of 22.1 dB at mid-code against 39.8 dB on the schematic, HR5 of 29.8 dB against 56.1 dB, and 1.2 dB less gain (`chain` on the merged extraction at tt, 2026-12-20). Its output straps of different paths ran side by side, with about 380 fF between RAWN_C and RAWN_E and between RAWN_E and RAWN_L (400 ohm at 1 GHz), and the wiring per unit of weight on the output nets was 77.5, 39.3 and 53.7 fF for the early, center and late paths.
 
 ## Testbench pitfalls
 
@@ -83,4 +99,8 @@ The remainder stays open with its cause. The trim removes it on every sample, an
 **Start-up bench read operating-point values after the transient.** The start-up deck used `$&vbp_op` after `tran` and ngspice answered "no such variable", because `tran` makes a new current plot and the vectors of the `op` plot are out of reach. The values are carried across in control variables with `set`, as the reference current already was.
 
 **Noise-gain probe not placed in the TIA.** The noise bench copies `cherm_tia` with zero-volt probes in series with the OTA inputs by a regular expression, and stopped with "cannot place the noise gain probe". A word boundary never holds before the dot of `.subckt` at the start of a line, and the pattern lacked the multi-line flag. It is anchored with `^` now, and the bench's own count check still fails when the copy does not apply.
+
+**Vectors lost between analyses.** In `gm_path` the supply level and the per-path results were kept in vectors, which vanish once the next `ac` makes a new plot, so every later `alter` failed and the first input capacitance read 1481 fF with every quad off. They are kept in control variables (`set`) and lists now, and the input capacitance is read with every LO+ high (542 fF).
+
+**Crossed corners run on mixed versions.** The first `make crossings` ran `lo_recovery` on two deck versions while a cell changed under it. The run script now records the commit and the hashes of each deck and of the cells in `runs.csv`, and the whole run was repeated.
 
