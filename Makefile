@@ -38,7 +38,7 @@ layout:
 
 # extracted core with its parallel fingers merged, the netlist that the benches simulate
 extract: layout
-	signoff extract signoff/cherm_core.toml cherm_core
+	signoff extract layout/extract.toml cherm_core
 	$(PYTHON) layout/merge_extracted.py build/extracted/cherm_core.spice build/extracted/cherm_core.merged.spice
 
 pending:
