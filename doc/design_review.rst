@@ -6,7 +6,7 @@ specification after the first review. Each row gives the failing case in short, 
 is, the fix that the design carries, and the test or run of this project that covers it. Rows
 DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
-netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners.
+netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners, and DR25 by the new floor row.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
        spends about four steps on design error.
      - major
      - Traced to the interaction of the three paths through the shared summing node and, less, to
-       unequal output load per unit. Three recorded attempts did not reach 50 dB (``doc/failures.md``).
+       unequal output load per unit. Three recorded attempts did not reach 50 dB (Design failures, Chain and trim testbenches).
      - ``signoff/pending`` row ``hr3_systematic`` with the best figure.
    * - DR21
      - The noise bench read the baseband noise with the coupling capacitors open, so the OTA's noise
@@ -172,7 +172,7 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
      - major
      - None yet. NMOS degeneration by an rppd resistor of the R_F type and a reference pair of
        finger-type devices are proposed.
-     - ``make crossings`` and ``doc/crossings.md``, and the row ``crossing_cg_ss_hot_bcs`` in
+     - ``make crossings`` and Crossed corners, and the row ``crossing_cg_ss_hot_bcs`` in
        ``signoff/pending``.
    * - DR24
      - At the crossed corner sf_1v08_hot the loaded TIA lost 0.112 dB at bin 2 against the 0.1 dB
@@ -180,4 +180,11 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
      - minor
      - The quad-input resistors are 71 and 100 kohm, which reads -0.088 dB there.
      - ``make crossings`` (TIA), row ``if_droop`` at the locked corners.
+   * - DR25
+     - With the harmonic tones removed, the output at bin 3 is only 65.6 dB under the wanted tone at
+       ss_hot and 73.6 dB at ss_cold in the 40 ns window, against 94.8 dB at tt, so a node still
+       settles at the slow corners.
+     - major
+     - Not traced yet. The trim runs at tt, where the floor holds.
+     - Row ``settle_floor``, on the pending list until it is met.
 

@@ -64,6 +64,8 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Equal quad-input resistors cost 2 dB of HR3.** The first DC path was 200 kohm of rppd from every quad input to VCM. The drift was gone (windows from 40 to 247 ns agreed within 0.03 dB in HR3 and HR5), but HR3 at mid-code fell from 40.6 to 38.6 dB and HR5 from 60.1 to 55.2 dB (`chain` at tt in design configurations, 2026-12-20). The 390 um resistor body puts the same capacitance on a 12-unit and a 17-unit quad input, and while a quad is open between its LO phases that node alone holds the path's current. A run with no resistor and the quad inputs started at VCM by `.ic` read 40.65 dB, and a decoupled VCM changed nothing, which located the loss. With 97.5 um long resistors 0.5 um (outer) or 0.71 um (center) wide, so that their conductance and body capacitance per unit are equal in every path, HR3 read 40.3 dB and HR5 58.3 dB. Those 35 and 50 kohm resistors load each TIA input with 14.6 kohm, and the IF response at bin 2 then missed its row at the crossed corner sf_1v08_hot (-0.112 dB). The resistors are now 195 um long (71 and 100 kohm), which reads -0.088 dB there, and HR3 of 39.8 dB and HR5 of 56.1 dB at tt. At 390 um (141 and 200 kohm) HR3 fell to 38.8 dB.
 
+**A node still settles at the slow corners.** With the quad inputs held at VCM the floor at bins 3 and 5 reads 94.8 dB at tt and 101.6 dB at ff_cold, but 65.6 dB at ss_hot and 73.6 dB at ss_cold (the `settle_floor` row in the CI run of commit c296052, 2026-12-20), against 75 dB. The operating point converged at both corners, so the start state is a DC solution that differs from the running state there. The node is not traced yet. The trim runs at tt, where the floor holds, and the row stands on the pending list.
+
 **Third-harmonic rejection near 40 dB at mid-code, three attempts.** The settled nominal chain reads HR3 of 39.8 dB at tt where the 17:12 weights allow 70.8 dB (the attempts below ran while the quad-input resistors were still changing, so each is compared with a run of the same cells without its change). An `.ac` run with the LO frozen and one path at a time (`path_ac` in a design configuration) puts the outer paths 1.2 degrees behind the center at 3 fLO and predicts 48.8 dB, so most of the residual comes from the switching itself. Each attempt below is one chain run at tt without mismatch (2026-12-20).
 
 1. Twenty-one dummy center fingers, always off, to give the center path the drain load per unit of an outer path at mid-code (75 fingers for 60 on). HR3 rose by 1.3 dB to 39.8 dB, but HR5 fell by 6.5 dB to 48.8 dB (200 kohm quad-input resistors). Rejected.
@@ -85,6 +87,14 @@ The remainder stays open with its cause. The trim removes it on every sample, an
 **Extracted core too slow to simulate.** Magic writes one device for each gate, and the signoff extraction does not merge them, so the core came out as 2060 transistors against the schematic's 123. The core bench, with both quadratures on it, ran at about 21 to 25 CPU-s per simulated ns, 77 to 95 CPU-minutes per corner, and timed out at 30 and 60 minutes. `layout/merge_extracted.py` now merges the parallel fingers of each device back into one multi-finger device, drops the fully shorted dummies and keeps every capacitor, and the benches simulate that netlist (123 devices, 14.2 pF of wiring). The core bench then takes about 500 CPU-s at tt.
 
 **Paths coupled through the drawn core.** On the first drawn core the nominal chain read HR3 of 22.1 dB at mid-code against 39.8 dB on the schematic, HR5 of 29.8 dB against 56.1 dB, and 1.2 dB less gain (`chain` on the merged extraction at tt, 2026-12-20). Its output straps of different paths ran side by side, with about 380 fF between RAWN_C and RAWN_E and between RAWN_E and RAWN_L (400 ohm at 1 GHz), and the wiring per unit of weight on the output nets was 77.5, 39.3 and 53.7 fF for the early, center and late paths.
+
+Three attempts followed, each checked by the chain on the extracted core at tt (2026-12-20), and none is kept:
+
+1. Grounded tracks between the paths' straps at 0.7 um and grounded walls between slots. Every coupling between paths fell under 3.5 fF, but the output wiring per unit stayed unequal (57.2, 44.6 and 59.9 fF). HR3 read 22.7 dB, HR5 35.6 dB and CG 18.68 dB.
+2. The same, with each path's track lengths scaled so that its output and quad-input wiring per unit of weight and its gate wiring per finger are equal within 0.6%. HR3 read 23.9 dB, HR5 31.2 dB and CG 18.30 dB, with a cell of 334 by 530 um.
+3. The footer and header nodes balanced per finger too. HR3 read 23.4 dB, HR5 30.8 dB and CG 18.19 dB.
+
+A diagnostic run of the third attempt with every capacitor on the output nets scaled to a quarter read HR3 of 28.2 dB. So the balance is not what costs the rejection. The total wiring on the transconductor outputs (about 58 fF per unit against a few fF of drain) lowers each path's output impedance several times, and the paths' interaction through the shared summing node (see the HR3 attempts above) grows with it. The fix is a compact array with far less output wiring, for example the PMOS and NMOS drains of each finger joined on one track per row. The first drawn core is kept, because its 2 dB more gain holds cg_core at the slow corners, and the chain, trim and noise benches still simulate the schematic core.
 
 ## Testbench pitfalls
 
