@@ -75,7 +75,7 @@ The trim used two chain runs on every sample, clipped no code and needed no refi
 
 The settle_floor row misses at the slow corners, so HR3 and HR5 read by the chain at ss_hot and ss_cold carry an error of up to several dB from a node that still settles. The trim and its rows run at tt, where the floor is 94.8 dB.
 
-The drawn core is DRC clean and matches LVS. Its CG row comes from the extracted core with its parallel fingers merged (`make extract`). The chain, trim and noise benches still simulate the schematic core, because the drawn core's output wiring costs the nominal chain 17.7 dB of HR3 (22.1 against 39.8 dB at tt, `signoff/pending`).
+The drawn core is DRC clean and matches LVS. Its CG row comes from the extracted core with its parallel fingers merged (`make extract`). The chain, trim and noise benches still simulate the schematic core, because the drawn core's output wiring costs the nominal chain 17.6 dB of HR3 (22.1 against 39.7 dB at tt, `signoff/pending`).
 
 In the same run one chain transient took 733 CPU-seconds at tt (626 to 846 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 339 time points per LO cycle at tt, 4.1 Newton iterations per point and 11% rejected points, and device evaluation takes 87 to 89% of its time, so neither a longer maximum step (more rejected points, 5% slower in a 60 ns trial) nor the solver is a lever. One chain run on the extracted core took 527 CPU-seconds at tt with five other runs beside it, where its 2910 capacitors raise the solver's share to a third. The longest bench is the trim, at 1036 to 1157 CPU-seconds a sample. `make test` took 44.5 minutes of wall time up to the end of `signoff/cherm.toml`, and the core configuration 16 minutes more, beside other runs (its bench took 710 to 929 CPU-seconds a corner).
 
@@ -92,7 +92,7 @@ At tt the chain reads a settled circuit from 40 ns on, while at ss_hot and ss_co
 | from 40 ns | 21.8576 / 21.8574 | 60.06 / 59.78 | 47.55 / 47.45 |
 | from 240 ns | 21.8581 / 21.8579 | 60.05 / 59.74 | 47.56 / 47.46 |
 
-With the harmonic tones removed (the `floor` deck run to 423.5 ns), the output at bins 3 and 5 was 94.8 dB or more below the wanted tone from 40 ns and 121 dB or more from 240 ns, and CG moved by 0.0005 dB between the windows. Before the quad inputs had their DC path, the same reading gave -52.5 dBc at bin 3 in the 40 ns window, and HR3 read 42.8 and 39.3 dB there against 40.6 and 40.7 dB settled (Design failures, Chain and trim testbenches).
+With the harmonic tones removed (the `floor` deck run to 423.5 ns), the output at bins 3 and 5 was 94.8 dB or more below the wanted tone from 40 ns and 121 dB or more from 240 ns, and CG moved by 0.0005 dB between the windows. Before the quad inputs had their DC path, a run of the untrimmed chain to 400 ns read HR3 of 42.8 and 39.3 dB in the 40 ns window against 40.6 and 40.7 dB settled (Design failures, Chain and trim testbenches).
 
 The nominal chain reads HR3 of 39.7 dB at mid-code. The trim at 27 C (`trim_hold`, codes early 20 and late 13 on I and Q) gives the following, with the codes held at both ends of the temperature range:
 
