@@ -42,7 +42,7 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit c296052 (`.ci/run`, 2026-12-20), from the schematic unless the row says otherwise, with each figure's margin to its limit in parentheses. That run ended SIGNOFF FAIL on `signoff/cherm.toml`, because the new row settle_floor missed at ss_hot and ss_cold and was not yet on the pending list. It is listed now, and every other failing item was already listed. `make test` stopped there, so `signoff/cherm_core.toml` was run by hand in the same clone right after, and ended SIGNOFF PASS (DRC clean, LVS matched, cg_core met at every corner, the layout fault caught). No figure comes from the model yet, because the model bench is not built.
+The figures below come from the CI run on a clean clone of commit c296052 (`.ci/run`, 2026-12-20), from the schematic unless the row says otherwise, with each figure's margin to its limit in parentheses. That run ended SIGNOFF FAIL on `signoff/cherm.toml`, because the new row settle_floor missed at ss_hot and ss_cold and was not yet on the pending list. It is listed now, and every other failing item was already listed. `make test` stopped there, so `signoff/cherm_core.toml` was run by hand in the same clone right after, and ended SIGNOFF PASS (DRC clean, LVS matched, cg_core met at every corner, the layout fault caught). A second clean-clone run of commit 0fa9227, with the row listed, gave the same figures, ended SIGNOFF OPEN on `signoff/cherm.toml` and SIGNOFF PASS on `signoff/cherm_core.toml`, and took 3207 s of wall time for `make test`. No figure comes from the model yet, because the model bench is not built.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
