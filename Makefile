@@ -23,8 +23,9 @@ chain:
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=tia_loop CORNER=ss_cold
+# gm_path and gm_match probe the core's devices by name: add SIMFLAGS=--schematic
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
 
 # shortest benches of every block at the crossed corners, outside CI, into build/crossings
 crossings:

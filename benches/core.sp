@@ -41,14 +41,20 @@ XLO VDD 0 CLK RST lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
 + lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n cherm_lo
 
 * I quadrature under test, and the Q quadrature as the real load of the LO generator
-XQI VDD 0 RFP RFN VBP VCM lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
+XQI VDD 0 RFP RFN VBP cmo_i lo_ie_p lo_ie_n lo_ic_p lo_ic_n lo_il_p lo_il_n
 + trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 sum_i_p sum_i_n cherm_quadrature
-XQQ VDD 0 RFP RFN VBP VCM lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n
+XQQ VDD 0 RFP RFN VBP cmo_q lo_qe_p lo_qe_n lo_qc_p lo_qc_n lo_ql_p lo_ql_n
 + trim4 trim3 trim2 trim1 trim0 trim4 trim3 trim2 trim1 trim0 sum_q_p sum_q_n cherm_quadrature
 
 * TIAs
 XTIAI VDD 0 sum_i_p sum_i_n IP IN VCM IBTI cherm_tia
 XTIAQ VDD 0 sum_q_p sum_q_n QP QN VCM IBTQ cherm_tia
+
+* quad-input references, each TIA's output common mode as in the top level
+XRCIP IP cmo_i 0 rppd w=0.5u l=77u b=0
+XRCIN IN cmo_i 0 rppd w=0.5u l=77u b=0
+XRCQP QP cmo_q 0 rppd w=0.5u l=77u b=0
+XRCQN QN cmo_q 0 rppd w=0.5u l=77u b=0
 
 * wire estimates outside the core: RF input to six transconductors, LO buffers to the cores
 * The summing nodes and the LO lines inside the core come from its extraction.

@@ -176,9 +176,34 @@ def transimpedance(session, frequency):
     return value
 
 
+def quad_switches(netlist):
+    """Instance names of the core's quad switches, the devices whose gate is an LO port."""
+    switches = set()
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "cherm_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith(("x", "m")) and len(words) > 2 and words[2].startswith("lo"):
+            switches.add(words[0])
+    if not switches:
+        raise SimulationError(f"no quad switch of cherm_core found in {netlist}")
+    return switches
+
+
+SWITCHES = set()
+
+
 def group(name):
     # everything of a quadrature but its quad switches sits on the RF side of the switches
-    if any(f".{quadrature}." in f".{name}." for quadrature in QUADRATURES) and ".xcore.xs" not in name:
+    parts = name.lower().split(".")
+    if any(quadrature in parts for quadrature in QUADRATURES):
+        if "xcore" in parts and parts[parts.index("xcore") + 1] in SWITCHES:
+            return "baseband"
         return "gm"
     if name in SOURCE:
         return "source"
@@ -187,6 +212,8 @@ def group(name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    SWITCHES.update(quad_switches(os.environ["SIGNOFF_NETLIST"]))
+    log(f"noise: {len(SWITCHES)} quad switches in the core")
     log("noise: reading the source admittance of the quads")
     quads_frozen, quads_switching = quad_admittance(folder)
 

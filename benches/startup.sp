@@ -8,9 +8,13 @@ VSUP vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 XBIAS vdd 0 vbp vcm ibti ibtq cherm_bias
 
 * both quadratures at mid-code, LO frozen on the LO+ half, RF pins on the 100 ohm source
-XQI vdd 0 rfp rfn vbp vcm vdd 0 vdd 0 vdd 0
+* Each quadrature's supply is sensed, because its transconductors draw all of it. The core's
+* devices are renumbered in its extraction, so no single finger can be probed by name.
+VSENSEI vdd vdd_i dc 0
+VSENSEQ vdd vdd_q dc 0
+XQI vdd_i 0 rfp rfn vbp cmo_i vdd 0 vdd 0 vdd 0
 + vdd 0 0 0 0 vdd 0 0 0 0 sum_i_p sum_i_n cherm_quadrature
-XQQ vdd 0 rfp rfn vbp vcm vdd 0 vdd 0 vdd 0
+XQQ vdd_q 0 rfp rfn vbp cmo_q vdd 0 vdd 0 vdd 0
 + vdd 0 0 0 0 vdd 0 0 0 0 sum_q_p sum_q_n cherm_quadrature
 RRFP rfp 0 50
 RRFN rfn 0 50
@@ -27,18 +31,26 @@ CLQP lqp 0 1p
 RLQN qn lqn 100
 CLQN lqn 0 1p
 
+* quad-input references, each TIA's output common mode as in the top level
+XRCIP ip cmo_i 0 rppd w=0.5u l=77u b=0
+XRCIN in cmo_i 0 rppd w=0.5u l=77u b=0
+XRCQP qp cmo_q 0 rppd w=0.5u l=77u b=0
+XRCQN qn cmo_q 0 rppd w=0.5u l=77u b=0
+
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
 
 * solve the conducting point at full supply
+* A finger's current is the quadrature's supply over 410 PMOS, two for each of the 205 fingers
+* that are on at mid-code.
 echo "solving the operating point"
 op
 let iref_op = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let iref_op_ua = iref_op*1e6
-let ifi_op = abs(@n.xqi.xcore.xmpp_c.nsg13_lv_pmos[ids])/85
-let ifq_op = abs(@n.xqq.xcore.xmpp_c.nsg13_lv_pmos[ids])/85
+let ifi_op = abs(i(vsensei))/410
+let ifq_op = abs(i(vsenseq))/410
 let ifi_op_ua = ifi_op*1e6
 let ifq_op_ua = ifq_op*1e6
 let vcm_op = v(vcm)
@@ -61,13 +73,13 @@ set vgate_target = $&vgate_op
 * ramp the supply
 echo "ramping the supply"
 save @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmsi.nsg13_lv_nmos[ids]
-+ @n.xqi.xcore.xmpp_c.nsg13_lv_pmos[ids] @n.xqq.xcore.xmpp_c.nsg13_lv_pmos[ids]
++ i(vsensei) i(vsenseq)
 + v(vbp) v(xqi.gpp_c)
 tran 1n 5u
 let iref = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let isu = @n.xbias.xmsi.nsg13_lv_nmos[ids]
-let ifi = abs(@n.xqi.xcore.xmpp_c.nsg13_lv_pmos[ids])/85
-let ifq = abs(@n.xqq.xcore.xmpp_c.nsg13_lv_pmos[ids])/85
+let ifi = abs(i(vsensei))/410
+let ifq = abs(i(vsenseq))/410
 let npts = length(time)
 let iref_end_ua = iref[npts-1]*1e6
 let i_finger_end_ua = ifi[npts-1]*1e6

@@ -12,10 +12,14 @@ Cwire_inp INP 0 50f
 Cwire_inn INN 0 50f
 
 * transconductors and quads of one quadrature at mid-code, LO frozen on its LO+ half
-XQUAD VDD 0 rfp rfn vbp vcm VDD 0 VDD 0 VDD 0
+XQUAD VDD 0 rfp rfn vbp cmo VDD 0 VDD 0 VDD 0
 + VDD 0 0 0 0 VDD 0 0 0 0 INP INN cherm_quadrature
 RRFP rfp 0 50
 RRFN rfn 0 50
+
+* quad-input reference, the TIA's output common mode as in the top level
+XRCP OUTP cmo 0 rppd w=0.5u l=77u b=0
+XRCN OUTN cmo 0 rppd w=0.5u l=77u b=0
 
 * output loads
 RLP OUTP lp 100

@@ -23,10 +23,14 @@ IINJP 0 amp_p dc 0 ac 0
 IINJN 0 amp_n dc 0 ac 0
 
 * transconductors and quads of one quadrature at mid-code, LO frozen on its LO+ half
-XQUAD vdd 0 rfp rfn vbp vcm vdd 0 vdd 0 vdd 0
+XQUAD vdd 0 rfp rfn vbp cmo vdd 0 vdd 0 vdd 0
 + vdd 0 0 0 0 vdd 0 0 0 0 inp inn cherm_quadrature
 RRFP rfp 0 50
 RRFN rfn 0 50
+
+* quad-input reference, the TIA's output common mode as in the top level
+XRCP outp cmo 0 rppd w=0.5u l=77u b=0
+XRCN outn cmo 0 rppd w=0.5u l=77u b=0
 
 * output loads
 RLP outp lp 100

@@ -1,5 +1,5 @@
 * Cherm quadrature
-.subckt cherm_quadrature VDD VSS RFP RFN VBP VCM LOP_E LON_E LOP_C LON_C LOP_L LON_L
+.subckt cherm_quadrature VDD VSS RFP RFN VBP CMO LOP_E LON_E LOP_C LON_C LOP_L LON_L
 + TE4 TE3 TE2 TE1 TE0 TL4 TL3 TL2 TL1 TL0 SUMP SUMN
 
 XCORE VDD VSS
@@ -51,18 +51,18 @@ XCON_E rawn_e inn_e cap_cmim w=63.2u l=63.2u
 XCOP_L rawp_l inp_l cap_cmim w=63.2u l=63.2u
 XCON_L rawn_l inn_l cap_cmim w=63.2u l=63.2u
 
-* quad inputs held at VCM, 100 kohm for the outer paths and 71 kohm for the center
+* quad inputs held at the TIA's common mode (CMO), 100 kohm for the outer paths and 71 kohm for the center
 * The quad side of each coupling capacitor has no DC path while the LO is stopped, so the
-* operating point left it near ground and the first LO cycles pulled it to VCM through the
-* transconductor's self-bias loop, which took 200 ns to settle. The resistors start it where
-* it runs. Their width scales with the path weight, so that their conductance and body
+* operating point left it near ground and the first LO cycles pulled it to the summing nodes
+* through the transconductor's self-bias loop, which took 200 ns to settle. The resistors start
+* it where it runs. Their width scales with the path weight, so that their conductance and body
 * capacitance per unit are equal in every path. Longer ones cost HR3 through their body
 * capacitance, and shorter ones load the TIA input enough to droop the IF response at
 * sf and 85 C.
-XRQP_C inp_c VCM VSS rppd w=0.71u l=195u b=0
-XRQN_C inn_c VCM VSS rppd w=0.71u l=195u b=0
-XRQP_E inp_e VCM VSS rppd w=0.5u l=195u b=0
-XRQN_E inn_e VCM VSS rppd w=0.5u l=195u b=0
-XRQP_L inp_l VCM VSS rppd w=0.5u l=195u b=0
-XRQN_L inn_l VCM VSS rppd w=0.5u l=195u b=0
+XRQP_C inp_c CMO VSS rppd w=0.71u l=195u b=0
+XRQN_C inn_c CMO VSS rppd w=0.71u l=195u b=0
+XRQP_E inp_e CMO VSS rppd w=0.5u l=195u b=0
+XRQN_E inn_e CMO VSS rppd w=0.5u l=195u b=0
+XRQP_L inp_l CMO VSS rppd w=0.5u l=195u b=0
+XRQN_L inn_l CMO VSS rppd w=0.5u l=195u b=0
 .ends cherm_quadrature

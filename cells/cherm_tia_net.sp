@@ -22,4 +22,11 @@ XRSP OUTP CMS VSS rppd w=0.5u l=154u b=0
 XRSN OUTN CMS VSS rppd w=0.5u l=154u b=0
 XRTP INP CMS VSS rppd w=0.5u l=25u b=0
 XRTN INN CMS VSS rppd w=0.5u l=25u b=0
+
+* lead across the output sense, 25 fF per side
+* Restores the common-mode margin that VCM used to lend. While VCM carried the quad-input
+* resistors it followed the sense and held the loop near 70 degrees, and without that load
+* the margin fell to 58 degrees at ss_cold. The zero sits near 80 MHz and passes no DC.
+XCSSP OUTP CMS cap_cmim w=4.08u l=4.08u
+XCSSN OUTN CMS cap_cmim w=4.08u l=4.08u
 .ends cherm_tia_net

@@ -34,6 +34,9 @@ PLAN = [
 # runs.csv keeps the commit, the hashes of the deck and the cells, and the start of every run.
 LAST = ("startup", "lo_recovery")
 
+# gm_path probes the core's devices by name, which the extracted core renumbers
+SCHEMATIC = ("gm_path",)
+
 
 def deck_of(bench):
     with open("signoff/cherm.toml", "rb") as handle:
@@ -64,6 +67,8 @@ def run(block, bench, corner):
         "commit": subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip(),
     }
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
 
     # run one bench at one corner, with its own CPU time
     begin = time.monotonic()

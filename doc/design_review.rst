@@ -6,7 +6,8 @@ specification after the first review. Each row gives the failing case in short, 
 is, the fix that the design carries, and the test or run of this project that covers it. Rows
 DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
-netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners, and DR25 by the new floor row.
+netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners,
+DR25 by the new floor row, and DR26 and DR27 by the chain and benches on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +186,26 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
        ss_hot and 73.6 dB at ss_cold in the 40 ns window, against 94.8 dB at tt, so a node still
        settles at the slow corners.
      - major
-     - Not traced yet. The trim runs at tt, where the floor holds.
-     - Row ``settle_floor``, on the pending list until it is met.
+     - Traced to the quad inputs' common mode: with the quads off, the TIA's common-mode loop
+       settles 13.7 mV under VCM at ss_hot and 8.7 mV over it at ss_cold, and the quad-input
+       resistors carried that step into VCM when the LO started. They now return to each TIA's
+       own output common mode, and 25 fF across each output sense resistor keeps the
+       common-mode margin.
+     - Row ``settle_floor`` at every corner.
+   * - DR26
+     - The first drawn core put 640 to 930 fF of wiring on each transconductor output, and the
+       nominal chain on its extraction read HR3 of 22.0 dB against 40.1 dB with the drawn devices
+       alone. Ten femtofarads per unit on each output net, balanced, already cost 7 dB.
+     - critical
+     - The core is redrawn as a compact array of multi-finger devices with one short strap per
+       output net and run, which leaves 28.5 to 29.9 fF on each output net.
+     - The chain, trim and noise benches run on the extracted core (``signoff/cherm.toml``), and
+       ``cg_core`` in ``signoff/cherm_core.toml``.
+   * - DR27
+     - The start-up and noise benches found the core's devices by their schematic names, which
+       the extraction renumbers.
+     - minor
+     - Start-up times the finger current from each quadrature's supply, and the noise bench finds
+       the quad switches as the core's devices with an LO gate.
+     - ``startup`` and ``noise`` at every corner on the extracted core.
 

@@ -8,19 +8,16 @@ set header_w [expr {2 * $finger_w}]
 set enable_n_w [expr {$finger_w / 2}]
 set quad_unit_w 1.2
 
-# Common-centroid grid, a slot being one finger of one path
-set rows 5
-set slots 47
-set slot_pitch 3.0
-set track_space 0.26
-set wide_space 1.26
-set track_w 0.24
-set stub_w 0.22
-set trunk_space 0.3
-set trunk_w 0.3
+# Array grid: a column holds up to four fingers of one group on one side
+set column_fingers 4
+set column_pitch [expr {max($footer_l + 0.9, $column_fingers * ($finger_l + 0.38) + 0.9)}]
+set segment_half [expr {$column_pitch / 2 - 0.17}]
+set tap_pitch 1.6
+set footer_pitch 1.1
+set band_pitch 0.5
+set quad_track_pitch 1.0
 set out_dir build/layout
 
-# Contact pitch of a shared diffusion
 proc pitch {l} {expr {$l + 0.38}}
 
 proc um {args} {
@@ -30,8 +27,21 @@ proc um {args} {
 }
 
 proc draw {layer x1 y1 x2 y2} {
-    box values {*}[um $x1 $y1 $x2 $y2]
+    box values {*}[um [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+# Vias go down last, so that no later metal paints over a cut
+set vias {}
+proc via {layer x y} {
+    global vias
+    lappend vias [list $layer $x $y]
+}
+proc vertical {layer x y1 y2 {width 0.22}} {
+    draw $layer [expr {$x - $width / 2}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $width / 2}] [expr {max($y1, $y2) + 0.15}]
+}
+proc horizontal {layer y x1 x2 {width 0.24}} {
+    draw $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $width / 2}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $width / 2}]
 }
 
 # Draw a device cell from the kit's generator and note where its terminals are
@@ -52,20 +62,12 @@ proc draw_device {name kind w l gate_side {nf 1} {polycov 100}} {
     select area pc
     lassign [select bbox] px1 py1 px2 py2
     select clear
-    box values -100um -100um 100um 100um
-    select area [expr {$kind eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     dict set geometry $name [dict create cx $cx cy $cy gate [expr {($py1 + $py2) / 2.0 - $cy}] \
-        half_w [expr {$w / 2.0}] l $l nf $nf sd [expr {($dx2 - $dx1 - 0.16) / 2.0}] \
-        top [expr {$by2 - $cy}] bottom [expr {$by1 - $cy}]]
+        nf $nf sd [expr {$nf * [pitch $l] / 2.0}]]
 }
 
-# Draw a tap cell, long enough for the minimum active and implant areas
 proc draw_tap {name diffusion contact} {
     load $name -quiet
     draw $diffusion -0.15 -0.4 0.15 0.4
@@ -83,477 +85,581 @@ proc put_cell {cell x y} {
     getcell $cell child 0 0
 }
 
+# Source and drain stripe positions of a placed device
+proc stripes {cell x} {
+    global geometry
+    set nf [dict get $geometry $cell nf]
+    set sd [dict get $geometry $cell sd]
+    set step [expr {2.0 * $sd / $nf}]
+    set out {}
+    for {set j 0} {$j <= $nf} {incr j} {lappend out [expr {$x - $sd + $j * $step}]}
+    return $out
+}
+
+# Short a dummy device to its supply with one plate of metal 1
+proc short_out {cell x y} {
+    global geometry
+    set sd [dict get $geometry $cell sd]
+    set gate_y [expr {$y + [dict get $geometry $cell gate]}]
+    draw m1 [expr {$x - $sd - 0.13}] [expr {min($y, $gate_y) - 0.08}] [expr {$x + $sd + 0.13}] [expr {max($y, $gate_y) + 0.08}]
+}
+
 # Group names: C, E and L paths, E4..E0 and L4..L0 trim slices
 proc path_of {group} {string index $group 0}
 proc trimmed {group} {string is digit [string index $group end]}
-proc header_gate {group} {expr {[trimmed $group] ? "enb_$group" : "VSS"}}
 proc footer_gate {group} {
     expr {[trimmed $group] ? "T[path_of $group][string index $group end]" : "VDD"}
 }
 
-# Spread each group's slots evenly along a row
-proc spread {counts} {
-    set keyed {}
-    set order 0
-    foreach {group count} $counts {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend keyed [list [expr {($i + 0.5) / $count}] $order $group]
-        }
-        incr order
+# Split a finger count into a given number of near-equal columns
+proc chunks {fingers count} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend out [expr {($fingers * ($i + 1)) / $count - ($fingers * $i) / $count}]
     }
-    set sequence {}
-    foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
-        lappend sequence [lindex $item 2]
-    }
-    return $sequence
+    return [lsort -integer -decreasing $out]
 }
 
-# Fill the grid point-symmetrically: slot (r, k) mirrors (rows-1-r, slots-1-k)
-proc assign {} {
-    global rows slots grid
-    set centre [expr {$slots / 2}]
-    set halves [dict create \
-        0 [spread {C 15 E4 8 E 8 L4 8 L 8}] \
-        1 [spread {C 19 E3 4 E 10 L3 4 L 10}] \
-        2 [spread {C 8 E2 2 E 4 EL0 1 L2 2 L 4 E1 1 L1 1}]]
-    if {[llength [dict get $halves 0]] != $slots || [llength [dict get $halves 1]] != $slots
-        || [llength [dict get $halves 2]] != $centre || $rows != 5} {
-        error "the slot counts fill a grid of 5 rows of $slots slots only"
-    }
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set k 0} {$k < $slots} {incr k} {
-            set image_r [expr {$rows - 1 - $r}]
-            set image_k [expr {$slots - 1 - $k}]
-            if {$r < 2} {
-                set group [lindex [dict get $halves $r] $k]
-            } elseif {$r > 2} {
-                set group [lindex [dict get $halves $image_r] $image_k]
-            } elseif {$k < $centre} {
-                set group [lindex [dict get $halves 2] $k]
-            } elseif {$k > $centre} {
-                set group [lindex [dict get $halves 2] $image_k]
-            } else {
-                set group C
+# Fingers of each group in the top P tier and in the other P tier
+set split {C {43 42} E {22 22} E4 {8 8} E3 {4 4} E2 {2 2} E1 {1 1} E0 {1 0}
+           L {22 22} L4 {8 8} L3 {4 4} L2 {2 2} L1 {1 1} L0 {1 0}}
+
+# Runs of one P tier: columns by group, tap slots and the columns that carry the run's lines
+set runs {
+    E {E E E E E E E4 E4 E3 gate E2 E1 E0} {raw 2}
+    C {C C C gate C C C C C tap C C C} {raw 5}
+    L {L0 L1 L2 gate L3 L4 L4 L L L L L L} {raw 9}
+}
+
+# Build the slot list of a P tier, with the fingers of one of the two P tiers
+proc tier_slots {which} {
+    global split runs
+    set slots [list [list tap] [list dummy]]
+    set first 1
+    foreach {path order roles} $runs {
+        if {!$first} {lappend slots [list tap]}
+        set first 0
+        set counts {}
+        foreach group [lsort -unique $order] {
+            if {$group in {tap gate}} continue
+            set columns [llength [lsearch -all $order $group]]
+            dict set counts $group [chunks [lindex [dict get $split $group] $which] $columns]
+        }
+        set index 0
+        foreach group $order {
+            if {$group in {tap gate}} {
+                lappend slots [list tap [expr {$group eq "gate" ? $path : ""}]]
+                continue
             }
-            set flip [expr {$r > 2 || ($r == 2 && $k > $centre)}]
-            # The one-finger slices share two slots: each takes one half of both
-            if {$group eq "EL0"} {
-                set slot [list E0 L0 0 1]
-                if {$flip} {set slot [list L0 E0 0 1]}
+            set k [lindex [dict get $counts $group] 0]
+            dict set counts $group [lrange [dict get $counts $group] 1 end]
+            set role ""
+            foreach {name column} $roles {if {$column == $index} {set role $name}}
+            if {$k == 0} {
+                lappend slots [list spare]
             } else {
-                set slot [list $group $group $flip 0]
+                lappend slots [list column $group $k $path $role]
             }
-            dict set grid $r $k $slot
+            incr index
         }
     }
-}
-
-# Rows of terminals: x, what is drawn there, net, and the direction of its stub to a channel
-set subrows {}
-proc subrow {name cell kind} {
-    global subrows items
-    lappend subrows $name
-    dict set items $name [dict create cell $cell kind $kind list {}]
-}
-proc item {row x what net direction} {
-    global items
-    dict with items $row {lappend list [list $x $what $net $direction]}
-}
-
-# Put one finger's devices into the rows, in slot coordinates mirrored when flipped
-# Every row is symmetric about the slot centre, and the taps sit on the slot edges, so that
-# the split slots of the one-finger slices stay unflipped and still mirror each other.
-proc finger {prefix x0 a b flip split} {
-    global slot_pitch finger_l footer_l inputs
-    set cp [pitch $finger_l]
-    set fp [pitch $footer_l]
-    set middle [expr {$slot_pitch / 2}]
-    set apart [expr {$split ? 0.3 : 0.0}]
-    set put [list apply {{x0 flip slot_pitch x} {
-        expr {$flip ? $x0 + $slot_pitch - $x : $x0 + $x}}} $x0 $flip $slot_pitch]
-    set pa [path_of $a]
-    set pb [path_of $b]
-    set left [expr {$middle - $apart - $cp}]
-    set right [expr {$middle + $apart + $cp}]
-    set n_left [expr {$middle - 0.55}]
-    set n_right [expr {$middle + 0.55}]
-
-    # headers, two gates a finger, and the well tap
-    item ${prefix}H [{*}$put 0] ntap VDD down
-    item ${prefix}H [{*}$put [expr {$left + $cp / 2}]] gate [header_gate $a] up
-    item ${prefix}H [{*}$put $left] sd VDD down
-    item ${prefix}H [{*}$put [expr {$left + $cp}]] sd head_$a down
-    item ${prefix}H [{*}$put [expr {$right - $cp / 2}]] gate [header_gate $b] up
-    item ${prefix}H [{*}$put [expr {$right - $cp}]] sd head_$b down
-    item ${prefix}H [{*}$put $right] sd VDD down
-
-    # input PMOS pair
-    item ${prefix}P [{*}$put [expr {$left + $cp / 2}]] gate GPP_$pa down
-    item ${prefix}P [{*}$put $left] sd RAWP_$pa up
-    item ${prefix}P [{*}$put [expr {$left + $cp}]] sd head_$a up
-    item ${prefix}P [{*}$put [expr {$right - $cp / 2}]] gate GPN_$pb down
-    item ${prefix}P [{*}$put [expr {$right - $cp}]] sd head_$b up
-    item ${prefix}P [{*}$put $right] sd RAWN_$pb up
-
-    # input NMOS pair and the substrate tap
-    item ${prefix}N [{*}$put $n_left] gate GNP_$pa up
-    item ${prefix}N [{*}$put [expr {$n_left - $cp / 2}]] sd RAWP_$pa down
-    item ${prefix}N [{*}$put [expr {$n_left + $cp / 2}]] sd srcp_$a down
-    item ${prefix}N [{*}$put $n_right] gate GNN_$pb up
-    item ${prefix}N [{*}$put [expr {$n_right - $cp / 2}]] sd srcn_$b down
-    item ${prefix}N [{*}$put [expr {$n_right + $cp / 2}]] sd RAWN_$pb down
-    item ${prefix}N [{*}$put 0] ptap VSS down
-
-    # long footers, with a substrate tap in the channel between them
-    item ${prefix}F [{*}$put $middle] gate [footer_gate $a] up
-    item ${prefix}F [{*}$put [expr {$middle - $fp / 2}]] sd srcp_$a down
-    item ${prefix}F [{*}$put [expr {$middle + $fp / 2}]] sd VSS down
-    item ${prefix}G [{*}$put $middle] gate [footer_gate $b] down
-    item ${prefix}G [{*}$put [expr {$middle - $fp / 2}]] sd VSS up
-    item ${prefix}G [{*}$put $middle] ptap@track VSS up
-    item ${prefix}G [{*}$put [expr {$middle + $fp / 2}]] sd srcn_$b up
-
-    # note the input gates for the centroid report
-    foreach {group row x} [list $a P [expr {$left + $cp / 2}] $b P [expr {$right - $cp / 2}] \
-                                $a N $n_left $b N $n_right] {
-        lappend inputs [list $group $prefix$row [{*}$put $x]]
-    }
-}
-
-# Enable inverter of one trim slice, TE high turning the slice on
-proc enabler {x0 group} {
-    global geometry finger_l
-    set te [footer_gate $group]
-    set x [expr {$x0 + 0.9 + [pitch $finger_l] / 2}]
-    set p_sd [dict get $geometry cherm_core_pd sd]
-    set n_sd [dict get $geometry cherm_core_ne sd]
-    item iP [expr {$x0 + 0.3}] ntap VDD up
-    item iP $x gate $te down
-    item iP [expr {$x - $p_sd}] sd VDD up
-    item iP [expr {$x + $p_sd}] sd enb_$group up
-    item iN [expr {$x0 + 0.3}] ptap VSS down
-    item iN $x gate $te up
-    item iN [expr {$x - $n_sd}] sd VSS down
-    item iN [expr {$x + $n_sd}] sd enb_$group down
-}
-
-# One switch of a quad, drains and sources alternating along its fingers
-proc quad_switch {x0 cell drain gate source} {
-    global geometry
-    set nf [dict get $geometry $cell nf]
-    set cp [pitch [dict get $geometry $cell l]]
-    set x [expr {$x0 + $nf * $cp / 2}]
-    item Q $x gate:$cell $gate up
-    for {set i 0} {$i <= $nf} {incr i} {
-        item Q [expr {$x0 + $i * $cp}] sd [expr {$i % 2 ? $source : $drain}] down
-    }
-    item Q [expr {$x0 + $nf * $cp + 0.6}] ptap VSS down
-    return [expr {$x0 + $nf * $cp + 1.2}]
+    lappend slots [list dummy] [list tap]
+    return $slots
 }
 
 # Device and tap cells
-draw_device cherm_core_hd sg13_lv_pmos $header_w $finger_l up
-draw_device cherm_core_pd sg13_lv_pmos $finger_w $finger_l down
-draw_device cherm_core_nu sg13_lv_nmos $finger_w $finger_l up
-draw_device cherm_core_fu sg13_lv_nmos $finger_w $footer_l up 1 10
-draw_device cherm_core_fd sg13_lv_nmos $finger_w $footer_l down 1 10
-draw_device cherm_core_ne sg13_lv_nmos $enable_n_w $finger_l up
+for {set k 1} {$k <= $column_fingers} {incr k} {
+    draw_device cherm_core_h$k sg13_lv_pmos $header_w $finger_l up $k
+    draw_device cherm_core_p$k sg13_lv_pmos $finger_w $finger_l up $k
+    draw_device cherm_core_n$k sg13_lv_nmos $finger_w $finger_l down $k
+}
+draw_device cherm_core_f sg13_lv_nmos $finger_w $footer_l up 1 10
+draw_device cherm_core_ip sg13_lv_pmos $finger_w $finger_l down
+draw_device cherm_core_in sg13_lv_nmos $enable_n_w $finger_l up
 draw_device cherm_core_q8 sg13_lv_nmos [expr {12 * $quad_unit_w / 8}] $finger_l up 8
 draw_device cherm_core_q10 sg13_lv_nmos [expr {17 * $quad_unit_w / 10}] $finger_l up 10
-draw_device cherm_core_q1 sg13_lv_nmos [expr {12 * $quad_unit_w / 8}] $finger_l up
 draw_tap cherm_core_ntap nsd nsc
 draw_tap cherm_core_ptap psd psc
 
-# Rows of the transconductor array, then the enable inverters and the quads
-assign
-for {set r 0} {$r < $rows} {incr r} {
-    foreach {part cell kind} {H cherm_core_hd pmos P cherm_core_pd pmos N cherm_core_nu nmos
-                              F cherm_core_fu nmos G cherm_core_fd nmos} {
-        subrow r$r$part $cell $kind
-    }
-    for {set k 0} {$k < $slots} {incr k} {
-        finger r$r [expr {$k * $slot_pitch}] {*}[dict get $grid $r $k]
-    }
-}
-subrow iP cherm_core_pd pmos
-subrow iN cherm_core_ne nmos
-# Keep the inverter stubs clear of the footer gate stubs above them
-set x 2.1
-foreach group {E4 E3 E2 E1 E0 L4 L3 L2 L1 L0} {
-    enabler $x $group
-    set x [expr {$x + $slot_pitch}]
-}
-subrow Q cherm_core_q1 nmos
-set x 0.3
-foreach {side cell} {E cherm_core_q8 C cherm_core_q10 L cherm_core_q8} {
-    set x [quad_switch $x $cell INP_$side LOP_$side SUMP]
-    set x [quad_switch $x $cell INN_$side LON_$side SUMP]
-    set x [quad_switch $x $cell INP_$side LON_$side SUMN]
-    set x [quad_switch $x $cell INN_$side LOP_$side SUMN]
-}
+# Heights inside a tier, from its top edge down
+set ty [dict create vss_top -0.35 enb -1.0]
+dict set ty H -1.9
+dict set ty vdd [expr {[dict get $ty H] - 0.75}]
+dict set ty head [expr {[dict get $ty vdd] - 0.65}]
+dict set ty I [expr {[dict get $ty head] - 0.85}]
+dict set ty raw [expr {[dict get $ty I] - 0.6}]
+dict set ty J [expr {[dict get $ty I] - 1.2}]
+dict set ty src [expr {[dict get $ty J] - 0.85}]
+dict set ty F1 [expr {[dict get $ty J] - 1.35}]
+set last_footer [expr {[dict get $ty F1] - ($column_fingers - 1) * $footer_pitch}]
+dict set ty vss_bottom [expr {$last_footer - 0.7}]
+dict set ty vdd_bottom [expr {[dict get $ty vss_bottom] - 0.7}]
+dict set ty trim [expr {[dict get $ty vdd_bottom] - 0.65}]
+set tier_height [expr {0.4 - [dict get $ty trim]}]
+set gate_strip_i [expr {[dict get $ty I] + [dict get $geometry cherm_core_p4 gate]}]
+set gate_strip_j [expr {[dict get $ty J] + [dict get $geometry cherm_core_n4 gate]}]
 
-# Add a dummy finger at both ends of every row, tied to the row's supply
-foreach row $subrows {
-    set cell [dict get $items $row cell]
-    set supply [expr {[dict get $items $row kind] eq "pmos" ? "VDD" : "VSS"}]
-    set sd [dict get $geometry $cell sd]
-    set direction [expr {[dict get $geometry $cell gate] > 0 ? "down" : "up"}]
-    set xs [lmap one [dict get $items $row list] {lindex $one 0}]
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6 - 2 * $sd - 0.4}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6 + 2 * $sd + 0.4}]
-    item $row [expr {$left - $sd}] dummy:$left $supply $direction
-    item $row [expr {$right + $sd}] dummy:$right $supply $direction
+# Slot positions, the same in every tier because the slot list reads the same both ways
+set top_slots [tier_slots 0]
+set x 0.0
+set slot_x {}
+foreach slot $top_slots {
+    set width [expr {[lindex $slot 0] eq "tap" ? $tap_pitch : $column_pitch}]
+    lappend slot_x [expr {$x + $width / 2}]
+    set x [expr {$x + $width}]
 }
+set array_w $x
 
-set supplies {VDD VSS}
+# Four tiers: two P tiers, the band of joining lines, two N tiers mirrored through the centre
+set line_nets {}
+foreach group {E E4 E3 E2 E1 E0 C L L4 L3 L2 L1 L0} {
+    lappend line_nets head_$group
+    if {[trimmed $group]} {lappend line_nets enb_$group [footer_gate $group]}
+}
+set band_h [expr {([llength $line_nets] + 1) * $band_pitch}]
+set tier_top [list 0.0 [expr {-$tier_height}] \
+    [expr {-2 * $tier_height - $band_h}] [expr {-3 * $tier_height - $band_h}]]
+set band_top [expr {-2 * $tier_height}]
+set line_y {}
+set i 1
+foreach net $line_nets {
+    dict set line_y $net [expr {$band_top - $i * $band_pitch}]
+    incr i
+}
+# The N tiers hold the P tiers' slots reversed, so that every group's input centroid falls on
+# the array centre in both directions.
+set tiers [list [list P $top_slots] [list P [tier_slots 1]] \
+               [list N [lreverse [tier_slots 1]]] [list N [lreverse $top_slots]]]
 
-# Signal class of a net: neighbours of one class carry the same waveform, so they may sit close
-proc signal_class {net} {
-    foreach {pattern class} {^G(PP|NP) g+ ^G(PN|NN) g- ^RAWP r+ ^RAWN r- ^srcp s+ ^srcn s- ^INP i+ ^INN i-} {
-        if {[regexp $pattern $net]} {return $class}
-    }
-    if {[regexp {^(LO|SUM)} $net]} {return $net}
-    return quiet
-}
-proc by_class {a b} {
-    set order [string compare [signal_class $a] [signal_class $b]]
-    expr {$order ? $order : [string compare $a $b]}
-}
-
-# Space tracks of two classes wide apart, since sidewall coupling dominates their capacitance
-proc gap {a b close wide} {
-    if {$a eq ""} {return 0}
-    expr {[signal_class $a] eq [signal_class $b] ? $close : $wide}
-}
-proc track_width {net} {
-    global track_w supplies
-    expr {$net in $supplies ? 0.4 : $track_w}
-}
-
-# Order each channel's tracks: nets of the row above, shared nets, nets of the row below
-set channels {}
-for {set i 0} {$i <= [llength $subrows]} {incr i} {
-    set above {}
-    set below {}
-    if {$i > 0} {
-        foreach one [dict get $items [lindex $subrows [expr {$i - 1}]] list] {
-            if {[lindex $one 3] eq "down"} {lappend above [lindex $one 2]}
-        }
-    }
-    if {$i < [llength $subrows]} {
-        foreach one [dict get $items [lindex $subrows $i] list] {
-            if {[lindex $one 3] eq "up"} {lappend below [lindex $one 2]}
-        }
-    }
-    set above [lsort -command by_class [lsort -unique $above]]
-    set below [lsort -command by_class [lsort -unique $below]]
-    set shared [lmap net $above {expr {$net in $below ? $net : [continue]}}]
-    set order [concat [lmap net $above {expr {$net in $shared ? [continue] : $net}}] $shared \
-                      [lmap net $below {expr {$net in $shared ? [continue] : $net}}]]
-    lappend channels $order
-}
-
-# Lay out each channel's tracks from its top edge
-set depth {}
-set offsets {}
-for {set i 0} {$i <= [llength $subrows]} {incr i} {
-    set y -0.55
-    set previous ""
-    set list {}
-    foreach net [lindex $channels $i] {
-        if {$previous ne ""} {
-            set y [expr {$y - ([track_width $previous] + [track_width $net]) / 2 \
-                            - [gap $previous $net $track_space $wide_space]}]
-        }
-        lappend list $net $y
-        set previous $net
-    }
-    dict set offsets $i $list
-    lappend depth [expr {0.55 - $y}]
-}
-
-# Give every array row the same channel heights, so that the rows keep one pitch
-set per_row 5
-for {set i 0} {$i < $rows * $per_row} {incr i} {
-    for {set j [expr {$i % $per_row}]} {$j < $rows * $per_row} {incr j $per_row} {
-        lset depth $i [expr {max([lindex $depth $i], [lindex $depth $j])}]
-    }
-}
-
-# Stack channels and rows from the top down
-set y 0
-set baselines {}
-set track_y {}
-for {set i 0} {$i <= [llength $subrows]} {incr i} {
-    foreach {net offset} [dict get $offsets $i] {
-        dict lappend track_y $net [list $i [expr {$y + $offset}]]
-    }
-    set y [expr {$y - [lindex $depth $i]}]
-    if {$i == [llength $subrows]} break
-    set row [lindex $subrows $i]
-    set top 0.4
-    set bottom -0.4
-    foreach one [dict get $items $row list] {
-        set what [lindex $one 1]
-        if {[string match gate* $what] || [string match dummy* $what]} {
-            set cell [dict get $items $row cell]
-            if {[string match gate:* $what]} {set cell [string range $what 5 end]}
-            set top [expr {max($top, [dict get $geometry $cell top])}]
-            set bottom [expr {min($bottom, [dict get $geometry $cell bottom])}]
-        }
-    }
-    set y [expr {$y - $top}]
-    dict set baselines $row $y
-    set y [expr {$y + $bottom}]
-}
-
-proc track {net channel} {
-    global track_y
-    foreach one [dict get $track_y $net] {
-        if {[lindex $one 0] == $channel} {return [lindex $one 1]}
-    }
-    error "no track for $net in channel $channel"
-}
-
-# Trunks left of the array, gate nets nearest so that their tracks stay short
-set nets [lsort [dict keys $track_y]]
-set first [lsearch -all -inline -regexp $nets {^G}]
-set trunk_x {}
-set x -6.0
-set previous ""
-foreach net [concat [lsort -command by_class $first] \
-                    [lsort -command by_class [lmap net $nets {expr {$net in $first || $net in $supplies ? [continue] : $net}}]] $supplies] {
-    set width [expr {$net in $supplies ? 1.0 : $trunk_w}]
-    set x [expr {$x - [gap $previous $net 0 [expr {$wide_space - $track_space}]] - $width / 2}]
-    dict set trunk_x $net [list $x $width]
-    set x [expr {$x - $width / 2 - $trunk_space}]
-    set previous $net
-}
-
-# Draw the top cell
 load cherm_core -quiet
-set stubs {}
-set reach {}
-foreach row $subrows {
-    set i [lsearch $subrows $row]
-    set base [dict get $baselines $row]
-    set cell [dict get $items $row cell]
-    foreach one [dict get $items $row list] {
-        lassign $one x what net direction
-        set from $base
-        switch -glob $what {
-            gate* {
-                if {[string match gate:* $what]} {set cell [string range $what 5 end]}
-                put_cell $cell $x $base
-                set from [expr {$base + [dict get $geometry $cell gate]}]
-                set cell [dict get $items $row cell]
-            }
-            ntap {put_cell cherm_core_ntap $x $base}
-            ptap {put_cell cherm_core_ptap $x $base}
-            ptap@track {}
-            dummy:* {
-                set centre [string range $what 6 end]
-                set sd [dict get $geometry $cell sd]
-                set gate_y [expr {$base + [dict get $geometry $cell gate]}]
-                put_cell $cell $centre $base
-                draw m1 [expr {$centre - $sd - 0.11}] [expr {min($base, $gate_y) - 0.08}] \
-                        [expr {$centre + $sd + 0.11}] [expr {max($base, $gate_y) + 0.08}]
-            }
+set inputs {}
+set landings {}
+set run_span {}
+
+# One column of a group: headers, input pair and footers
+proc column {tier side group k xc top path} {
+    global ty geometry segment_half footer_pitch inputs landings gate_strip_i gate_strip_j run_span
+    set y [dict map {name value} $ty {expr {$top + $value}}]
+    set raw RAW${side}_$path
+    set src src[string tolower $side]_$group
+    set head head_$group
+
+    # Draw the headers, gate up to its track
+    put_cell cherm_core_h$k $xc [dict get $y H]
+    set j 0
+    foreach x [stripes cherm_core_h$k $xc] {
+        set to [dict get $y [expr {$j % 2 ? "head" : "vdd"}]]
+        vertical m1 $x [dict get $y H] $to
+        via via1 $x $to
+        incr j
+    }
+    set gate_y [expr {[dict get $y H] + [dict get $geometry cherm_core_h$k gate]}]
+    set to [dict get $y [expr {[trimmed $group] ? "enb" : "vss_top"}]]
+    draw m1 [expr {$xc - 0.11}] $gate_y [expr {$xc + 0.11}] [expr {$to + 0.15}]
+    via via1 $xc $to
+
+    # Draw the input PMOS, sources up to the head segment on metal 2 and drains down to the NMOS
+    put_cell cherm_core_p$k $xc [dict get $y I]
+    set j 0
+    foreach x [stripes cherm_core_p$k $xc] {
+        if {$j % 2} {
+            draw m1 [expr {$x - 0.11}] [dict get $y J] [expr {$x + 0.11}] [dict get $y I]
+            via via1 $x [dict get $y raw]
+        } else {
+            set via_y [expr {[dict get $y I] - 0.085}]
+            draw m1 [expr {$x - 0.13}] [expr {$via_y - 0.215}] [expr {$x + 0.13}] [expr {[dict get $y I] + 0.08}]
+            vertical m2 $x $via_y [dict get $y head] 0.24
+            via via1 $x $via_y
         }
-        set channel [expr {$direction eq "up" ? $i : $i + 1}]
-        set to [track $net $channel]
-        if {$what eq "ptap@track"} {
-            put_cell cherm_core_ptap $x $to
-            set from $to
+        incr j
+    }
+
+    # Draw the input NMOS, sources down to the source segment
+    put_cell cherm_core_n$k $xc [dict get $y J]
+    set j 0
+    foreach x [stripes cherm_core_n$k $xc] {
+        if {!($j % 2)} {
+            set via_y [expr {[dict get $y J] + 0.085}]
+            draw m1 [expr {$x - 0.13}] [expr {[dict get $y J] - 0.08}] [expr {$x + 0.13}] [expr {$via_y + 0.215}]
+            draw m2 [expr {$x - 0.12}] [expr {$via_y + 0.15}] [expr {$x + 0.12}] [dict get $y src]
+            via via1 $x $via_y
         }
-        set end [expr {$direction eq "up" ? $to + 0.15 : $to - 0.15}]
-        draw m1 [expr {$x - $stub_w / 2}] [expr {min($from, $end)}] [expr {$x + $stub_w / 2}] [expr {max($from, $end)}]
-        draw via1 [expr {$x - 0.1}] [expr {$to - 0.1}] [expr {$x + 0.1}] [expr {$to + 0.1}]
-        lappend stubs [list $channel $x [expr {min($from, $end)}] [expr {max($from, $end)}] $net]
-        set key [list $net $channel]
-        dict set reach $key [expr {[dict exists $reach $key] ? max([dict get $reach $key], $x) : $x}]
+        incr j
+    }
+
+    # Stack the footers below and join them on metal 1
+    set fs [dict get $geometry cherm_core_f sd]
+    set first [dict get $y F1]
+    set last [expr {$first - ($k - 1) * $footer_pitch}]
+    for {set r 0} {$r < $k} {incr r} {
+        put_cell cherm_core_f $xc [expr {$first - $r * $footer_pitch}]
+    }
+    set gate_top [expr {$first + [dict get $geometry cherm_core_f gate]}]
+    set to [dict get $y [expr {[trimmed $group] ? "trim" : "vdd_bottom"}]]
+    vertical m1 $xc $gate_top $to
+    via via1 $xc $to
+    draw m1 [expr {$xc - $fs - 0.13}] [expr {$first + 0.2}] [expr {$xc - $fs + 0.13}] [expr {$last - 0.15}]
+    draw m2 [expr {$xc - $fs - 0.12}] [expr {$first - 0.15}] [expr {$xc - $fs + 0.12}] [dict get $y src]
+    via via1 [expr {$xc - $fs}] $first
+    vertical m1 [expr {$xc + $fs}] $first [dict get $y vss_bottom]
+    via via1 [expr {$xc + $fs}] [dict get $y vss_bottom]
+
+    # Note the segments and runs this column joins
+    set half $segment_half
+    foreach {net level} [list $head head $src src enb_$group enb [footer_gate $group] trim] {
+        if {$level in {enb trim} && ![trimmed $group]} continue
+        dict lappend landings [list $tier $net] [list [expr {$xc - $half}] [expr {$xc + $half}] [dict get $y $level]]
+    }
+    dict lappend run_span [list $tier $raw] [list [expr {$xc - $half}] [expr {$xc + $half}] [dict get $y raw] m2]
+    dict lappend run_span [list $tier GP${side}_$path] [list [expr {$xc - $half}] [expr {$xc + $half}] \
+        [expr {$gate_strip_i + $top}] m1]
+    dict lappend run_span [list $tier GN${side}_$path] [list [expr {$xc - $half}] [expr {$xc + $half}] \
+        [expr {$gate_strip_j + $top}] m1]
+
+    # Note the input gates for the centroid report
+    set step [expr {2.0 * [dict get $geometry cherm_core_p$k sd] / $k}]
+    for {set j 0} {$j < $k} {incr j} {
+        set x [expr {$xc - [dict get $geometry cherm_core_p$k sd] + ($j + 0.5) * $step}]
+        lappend inputs [list $group $x [dict get $y I]] [list $group $x [dict get $y J]]
     }
 }
 
-# Check that no two stubs come closer than the metal 1 spacing, unless they coincide on one net
-set by_channel {}
-foreach one $stubs {dict lappend by_channel [lindex $one 0] $one}
-set clashes 0
-dict for {channel list} $by_channel {
-    set list [lsort -real -index 1 $list]
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        lassign [lindex $list $i] - x1 low1 high1 net1
-        for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
-            lassign [lindex $list $j] - x2 low2 high2 net2
-            if {$x2 - $x1 >= $stub_w + 0.18} break
-            if {($net1 ne $net2 || $x2 - $x1 > 0.005) && $low2 < $high1 + 0.18 && $low1 < $high2 + 0.18} {
-                puts "clash in channel $channel: $net1 at $x1 and $net2 at $x2"
-                incr clashes
+# Tap slot: a well tap on the VDD track and a substrate tap on the VSS track
+proc tap_slot {xc top} {
+    global ty footer_pitch
+    set y [dict map {name value} $ty {expr {$top + $value}}]
+    put_cell cherm_core_ntap $xc [dict get $y H]
+    vertical m1 $xc [dict get $y H] [dict get $y vdd]
+    via via1 $xc [dict get $y vdd]
+    set tap_y [expr {[dict get $y F1] - $footer_pitch}]
+    put_cell cherm_core_ptap $xc $tap_y
+    vertical m1 $xc $tap_y [dict get $y vss_bottom]
+    via via1 $xc [dict get $y vss_bottom]
+}
+
+# Dummy column: every device shorted to its supply
+proc dummy_column {xc top} {
+    global ty column_fingers footer_pitch
+    set k $column_fingers
+    set y [dict map {name value} $ty {expr {$top + $value}}]
+    foreach {cell level} [list cherm_core_h$k H cherm_core_p$k I cherm_core_n$k J] {
+        put_cell $cell $xc [dict get $y $level]
+        short_out $cell $xc [dict get $y $level]
+    }
+    draw m1 [expr {$xc - 0.11}] [dict get $y I] [expr {$xc + 0.11}] [dict get $y H]
+    via via1 $xc [dict get $y vdd]
+    for {set r 0} {$r < $k} {incr r} {
+        set footer_y [expr {[dict get $y F1] - $r * $footer_pitch}]
+        put_cell cherm_core_f $xc $footer_y
+        short_out cherm_core_f $xc $footer_y
+    }
+    vertical m1 $xc [dict get $y J] [dict get $y vss_bottom]
+    via via1 $xc [dict get $y vss_bottom]
+}
+
+# Draw the four tiers
+set gate_taps {}
+set role_x {}
+foreach tier {0 1 2 3} {
+    lassign [lindex $tiers $tier] side slots
+    set top [lindex $tier_top $tier]
+    foreach slot $slots x $slot_x {
+        switch [lindex $slot 0] {
+            tap {
+                tap_slot $x $top
+                if {[lindex $slot 1] ne ""} {dict set gate_taps [list $side [lindex $slot 1]] $x}
+            }
+            spare {tap_slot $x $top}
+            dummy {dummy_column $x $top}
+            column {
+                lassign $slot - group k path role
+                column $tier $side $group $k $x $top $path
+                if {$role ne ""} {dict set role_x [list $side $path $role] $x}
             }
         }
     }
-}
-if {$clashes} {error "$clashes stub clashes"}
 
-# Equal LO lines: every LO track spans the same length
-set lo_nets [lsearch -all -inline -glob [dict keys $trunk_x] LO*]
-set lo_start [tcl::mathfunc::min {*}[lmap net $lo_nets {lindex [dict get $trunk_x $net] 0}]]
-set lo_end [tcl::mathfunc::max {*}[lmap key [dict keys $reach] {
-    expr {[string match LO* [lindex $key 0]] ? [dict get $reach $key] : [continue]}}]]
-
-# Tracks in metal 2, trunks in metal 3
-dict for {net list} $track_y {
-    lassign [dict get $trunk_x $net] tx width
-    set ys {}
-    foreach one $list {
-        lassign $one channel ty
-        set start [expr {$tx - 0.15}]
-        set end [expr {[dict get $reach [list $net $channel]] + 0.15}]
-        if {$net in $lo_nets} {
-            set start [expr {$lo_start - 0.15}]
-            set end [expr {$lo_end + 0.15}]
-        }
-        set half [expr {[track_width $net] / 2}]
-        draw m2 $start [expr {$ty - $half}] $end [expr {$ty + $half}]
-        draw via2 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$tx + 0.1}] [expr {$ty + 0.1}]
-        lappend ys $ty
+    # Run the supply tracks across the tier
+    foreach level {vss_top vdd vss_bottom vdd_bottom} {
+        set y [expr {$top + [dict get $ty $level]}]
+        draw m2 -0.3 [expr {$y - 0.2}] [expr {$array_w + 0.3}] [expr {$y + 0.2}]
     }
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 1.0)}]
-    draw m3 [expr {$tx - $width / 2}] $low [expr {$tx + $width / 2}] $high
-    dict set trunk_top $net [list $tx [expr {$high - 0.3}]]
+
+    # Cover the PMOS rows with the well
+    draw nwell -0.3 [expr {$top + [dict get $ty I] - 0.46}] [expr {$array_w + 0.3}] [expr {$top + [dict get $ty H] + 0.7}]
 }
 
-# Wells over the PMOS rows
-foreach {upper lower} [concat {*}[lmap r [lsearch -all -inline -glob $subrows r*H] {list $r [string map {H P} $r]}] iP iP] {
-    set high [expr {[dict get $baselines $upper] + [dict get $geometry [dict get $items $upper cell] half_w] + 0.6}]
-    set low [expr {[dict get $baselines $lower] - [dict get $geometry [dict get $items $lower cell] half_w] - 0.6}]
-    set xs [lmap one [concat [dict get $items $upper list] [dict get $items $lower list]] {
-        expr {[string match dummy:* [lindex $one 1]] ? [string range [lindex $one 1] 6 end] : [lindex $one 0]}}]
-    draw nwell [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] $low [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] $high
+# Join the columns of a run or a group segment along their row
+proc merged {spans} {
+    set out {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2
+        if {[llength $out] && $x1 - [lindex $out end 1] < 3.5} {
+            lset out end 1 [expr {max([lindex $out end 1], $x2)}]
+        } else {
+            lappend out $span
+        }
+    }
+    return $out
+}
+dict for {key spans} $run_span {
+    foreach span [merged $spans] {
+        lassign $span x1 x2 y layer
+        set half [expr {$layer eq "m2" ? 0.12 : 0.08}]
+        draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+}
+set segments {}
+dict for {key spans} $landings {
+    foreach span [merged $spans] {
+        lassign $span x1 x2 y
+        draw m2 $x1 [expr {$y - 0.12}] $x2 [expr {$y + 0.12}]
+        dict lappend segments $key $span
+    }
 }
 
-# Port labels on the trunks
+# Group lines: one metal 3 line a segment through its two tiers, on to the band in metal 4
+# P and N lines take offsets of their own, so that they never meet in the band.
+set offsets {P {head -1.14 src 0.23 enb -0.23 trim 0.68} N {head -0.68 src -0.23 enb 0.23 trim 1.14}}
+set band_x {}
+foreach {side primary other} {P 0 1 N 3 2} {
+    dict for {key spans} $segments {
+        lassign $key tier net
+        if {$tier != $primary} continue
+        set kind [lindex [split $net _] 0]
+        set kind [expr {$kind in {head enb} ? $kind : ([string match src* $kind] ? "src" : "trim")}]
+        foreach span $spans {
+            lassign $span x1 x2 y
+            set x [expr {$x1 + $segment_half + [dict get $offsets $side $kind]}]
+            set ys [list $y]
+            if {[dict exists $segments [list $other $net]]} {
+                foreach far [dict get $segments [list $other $net]] {
+                    if {[lindex $far 0] <= $x && $x <= [lindex $far 1]} {lappend ys [lindex $far 2]}
+                }
+            }
+            if {$kind eq "src" && [llength $ys] < 2} continue
+            foreach landing $ys {via via2 $x $landing}
+            if {$kind ne "src"} {
+                set line [dict get $line_y $net]
+                lappend ys $line
+                via via3 $x $line
+                dict lappend band_x $net $x
+            }
+            vertical m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.24
+        }
+    }
+}
+
+# Output and gate lines of each run, out to the top edge for P and the bottom edge for N
+set port_y [dict create P [expr {[lindex $tier_top 0] + 1.0}] N [expr {[lindex $tier_top 3] - $tier_height - 1.0}]]
+set ports_at {}
+foreach {side pair} {P {0 1} N {2 3}} {
+    foreach path {E C L} {
+        set x [dict get $role_x [list $side $path raw]]
+        set ys [list [dict get $port_y $side]]
+        foreach tier $pair {
+            set y [expr {[lindex $tier_top $tier] + [dict get $ty raw]}]
+            via via2 $x $y
+            lappend ys $y
+        }
+        vertical m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+        dict set ports_at RAW${side}_$path [list $x [dict get $port_y $side] m3]
+
+        set tap [dict get $gate_taps [list $side $path]]
+        foreach {net strip dx} [list GP${side}_$path $gate_strip_i -0.4 GN${side}_$path $gate_strip_j 0.4] {
+            set x [expr {$tap + $dx}]
+            set ys [list [dict get $port_y $side]]
+            foreach tier $pair {
+                set y [expr {[lindex $tier_top $tier] + $strip}]
+                draw m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                draw m2 [expr {$x - 0.35}] [expr {$y - 0.12}] [expr {$x + 0.35}] [expr {$y + 0.12}]
+                via via1 $x $y
+                via via2 $x $y
+                lappend ys $y
+            }
+            vertical m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.24
+            dict set ports_at $net [list $x [dict get $port_y $side] m3]
+        }
+    }
+}
+
+# Enable inverters left of the array, in the band, TE or TL high turning a slice on
+set inverter_y [expr {$band_top - $band_h / 2 + 0.7}]
+set n_y [expr {$inverter_y - 1.425}]
+set inverter_vdd [expr {$inverter_y + 1.0}]
+set inverter_vss [expr {$n_y - 0.9}]
+set x -4.0
+set p_gate [dict get $geometry cherm_core_ip gate]
+set n_gate [dict get $geometry cherm_core_in gate]
+foreach group {E4 E3 E2 E1 E0 L4 L3 L2 L1 L0} {
+    put_cell cherm_core_ip $x $inverter_y
+    put_cell cherm_core_in $x $n_y
+    lassign [stripes cherm_core_ip $x] left right
+    draw m1 [expr {$left - 0.11}] [expr {$inverter_y - 0.08}] [expr {$left + 0.11}] [expr {$inverter_vdd + 0.15}]
+    via via1 $left $inverter_vdd
+    lassign [stripes cherm_core_in $x] n_left n_right
+    draw m1 [expr {$n_left - 0.11}] $n_y [expr {$n_left + 0.11}] [expr {$inverter_vss - 0.15}]
+    via via1 $n_left $inverter_vss
+
+    # Join the output on one metal 3 line
+    set out_x [expr {$x + 0.75}]
+    foreach {stripe from to} [list $right $inverter_y [expr {$inverter_y + 0.45}] $n_right $n_y [expr {$n_y - 0.45}]] {
+        set end [expr {$to > $from ? $to + 0.15 : $to - 0.15}]
+        set start [expr {$to > $from ? $from - 0.04 : $from}]
+        draw m1 [expr {$stripe - 0.11}] $start [expr {$stripe + 0.11}] $end
+        via via1 $stripe $to
+        draw m2 [expr {$stripe - 0.15}] [expr {$to - 0.12}] [expr {$out_x + 0.15}] [expr {$to + 0.12}]
+        via via2 $out_x $to
+    }
+    set enb_line [dict get $line_y enb_$group]
+    vertical m3 $out_x [expr {$n_y - 0.45}] [expr {$inverter_y + 0.45}] 0.24
+    vertical m3 $out_x [expr {$inverter_y}] $enb_line 0.24
+    via via3 $out_x $enb_line
+    dict lappend band_x enb_$group $out_x
+
+    # Join the gates and take them to the trim line
+    set gate_p [expr {$inverter_y + $p_gate}]
+    set gate_n [expr {$n_y + $n_gate}]
+    draw m1 [expr {$x - 0.11}] $gate_n [expr {$x + 0.11}] $gate_p
+    set middle [expr {($gate_p + $gate_n) / 2}]
+    draw m2 [expr {$x - 0.35}] [expr {$middle - 0.12}] [expr {$x + 0.35}] [expr {$middle + 0.12}]
+    via via1 $x $middle
+    via via2 $x $middle
+    set trim_net [footer_gate $group]
+    set trim_line [dict get $line_y $trim_net]
+    vertical m3 $x $middle $trim_line 0.24
+    via via3 $x $trim_line
+    dict lappend band_x $trim_net $x
+    dict set ports_at $trim_net [list [expr {$x + 0.35}] $trim_line m4]
+    set x [expr {$x - 2.2}]
+}
+set block_left [expr {$x + 2.2 - 1.3}]
+set block_right -2.7
+foreach tap_x [list $block_left $block_right] {
+    put_cell cherm_core_ntap $tap_x $inverter_y
+    vertical m1 $tap_x $inverter_y $inverter_vdd
+    via via1 $tap_x $inverter_vdd
+    put_cell cherm_core_ptap $tap_x $n_y
+    vertical m1 $tap_x $n_y $inverter_vss
+    via via1 $tap_x $inverter_vss
+}
+draw nwell [expr {$block_left - 0.6}] [expr {$inverter_y - 0.75}] [expr {$block_right + 0.6}] [expr {$inverter_y + 0.7}]
+
+# Band lines in metal 4
+dict for {net xs} $band_x {
+    set y [dict get $line_y $net]
+    horizontal m4 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Quads above the array, each over its own path's P run
+set quad_base [expr {[lindex $tier_top 0] + 2.0}]
+set q_vss $quad_base
+set q_track {}
+foreach net {SUMN SUMP INN INP} step {1 2 3 4} {
+    dict set q_track $net [expr {$quad_base + $step * $quad_track_pitch}]
+}
+set quad_y [expr {[dict get $q_track INP] + 1.3}]
+set lo_p [expr {$quad_y + [dict get $geometry cherm_core_q8 gate] + 0.6}]
+set lo_n [expr {$lo_p + $quad_track_pitch}]
+set lo_length [expr {4 * (2 * [dict get $geometry cherm_core_q10 sd] + 0.7) + 3 * 1.2}]
+set run_x {}
+foreach slot $top_slots x $slot_x {
+    if {[lindex $slot 0] eq "column"} {dict lappend run_x [lindex $slot 3] $x}
+}
+set quad_taps {}
+foreach {path cell} {E cherm_core_q8 C cherm_core_q10 L cherm_core_q8} {
+    set xs [dict get $run_x $path]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    set width [expr {2 * [dict get $geometry $cell sd] + 0.7}]
+    set x [expr {$centre - (4 * $width + 3 * 1.2) / 2 + $width / 2}]
+    set first $x
+    foreach {input lo sum} {INP LOP SUMP INP LON SUMN INN LON SUMP INN LOP SUMN} {
+        put_cell $cell $x $quad_y
+        set j 0
+        foreach stripe [stripes $cell $x] {
+            set to [dict get $q_track [expr {$j % 2 ? $sum : $input}]]
+            vertical m1 $stripe $quad_y $to
+            via via1 $stripe $to
+            incr j
+        }
+        set gate_y [expr {$quad_y + [dict get $geometry $cell gate]}]
+        set to [expr {$lo eq "LOP" ? $lo_p : $lo_n}]
+        draw m1 [expr {$x - 0.11}] $gate_y [expr {$x + 0.11}] [expr {$to + 0.15}]
+        via via1 $x $to
+        lappend quad_taps [expr {$x + $width / 2 + 0.6}]
+        set x [expr {$x + $width + 1.2}]
+    }
+    set last [expr {$x - $width - 1.2}]
+    set edge [dict get $geometry $cell sd]
+    foreach net {INP INN} {
+        horizontal m2 [dict get $q_track $net] [expr {$first - $edge}] [expr {$last + $edge}]
+        dict set ports_at ${net}_$path [list [expr {$first - $edge + 0.255}] [dict get $q_track $net] m2]
+    }
+    # Draw every LO track at the C quad's length, so that the three quads see equal lines
+    foreach {net y} [list LOP $lo_p LON $lo_n] {
+        horizontal m2 $y [expr {$centre - $lo_length / 2}] [expr {$centre + $lo_length / 2}]
+        dict set ports_at ${net}_$path [list [expr {$centre - $lo_length / 2}] $y m2]
+    }
+    lappend quad_taps [expr {$first - $width / 2 - 0.6}]
+}
+# Tie the quads' substrate taps to their VSS track
+foreach x $quad_taps {
+    put_cell cherm_core_ptap $x $quad_y
+    vertical m1 $x $quad_y $q_vss
+    via via1 $x $q_vss
+}
+foreach net {SUMP SUMN} {
+    horizontal m2 [dict get $q_track $net] [expr {[tcl::mathfunc::min {*}$quad_taps] + 0.6}] [expr {[tcl::mathfunc::max {*}$quad_taps] - 0.6}]
+    dict set ports_at $net [list [expr {[tcl::mathfunc::min {*}$quad_taps] + 0.6}] [dict get $q_track $net] m2]
+}
+horizontal m2 $q_vss 1.2 [expr {$array_w - 0.4}]
+
+# Supply lines in metal 3 at both ends, through every tier, the band and the quads
+set bottom [expr {[lindex $tier_top 3] - $tier_height}]
+foreach {vdd_x vss_x} [list 0.4 1.2 [expr {$array_w - 1.2}] [expr {$array_w - 0.4}]] {
+    vertical m3 $vdd_x $bottom $quad_base 0.3
+    vertical m3 $vss_x $bottom $quad_base 0.3
+    foreach top $tier_top {
+        via via2 $vdd_x [expr {$top + [dict get $ty vdd]}]
+        via via2 $vdd_x [expr {$top + [dict get $ty vdd_bottom]}]
+        via via2 $vss_x [expr {$top + [dict get $ty vss_top]}]
+        via via2 $vss_x [expr {$top + [dict get $ty vss_bottom]}]
+    }
+    via via2 $vss_x $q_vss
+}
+horizontal m2 $inverter_vdd $block_left 0.4
+horizontal m2 $inverter_vss $block_left 1.2
+via via2 0.4 $inverter_vdd
+via via2 1.2 $inverter_vss
+dict set ports_at VDD [list 0.4 [expr {$quad_base - 0.5}] m3]
+dict set ports_at VSS [list 1.2 [expr {$quad_base - 0.5}] m3]
+
+# Paint the cuts, then label the ports
+# A label on a cut moves to the via layer, so every port point sits clear of the cuts.
+foreach one $vias {
+    lassign $one layer x y
+    draw $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
 set ports {VDD VSS GPP_E GNP_E GPN_E GNN_E GPP_C GNP_C GPN_C GNN_C GPP_L GNP_L GPN_L GNN_L
            RAWP_E RAWN_E RAWP_C RAWN_C RAWP_L RAWN_L INP_E INN_E INP_C INN_C INP_L INN_L SUMP SUMN
            LOP_E LON_E LOP_C LON_C LOP_L LON_L TE4 TE3 TE2 TE1 TE0 TL4 TL3 TL2 TL1 TL0}
 foreach net $ports {
-    lassign [dict get $trunk_top $net] x y
+    lassign [dict get $ports_at $net] x y layer
     box values {*}[um $x $y $x $y]
-    label $net c m3
+    label $net c $layer
 }
 
 # Report each group's input centroid against the array centre
 set centre_x 0.0
 set centre_y 0.0
 foreach one $inputs {
-    lassign $one group row x
+    lassign $one group x y
     set centre_x [expr {$centre_x + $x / [llength $inputs]}]
-    set centre_y [expr {$centre_y + [dict get $baselines $row] / [llength $inputs]}]
+    set centre_y [expr {$centre_y + $y / [llength $inputs]}]
 }
 foreach group {C E E4 E3 E2 E1 E0 L L4 L3 L2 L1 L0} {
-    set xs [lmap one $inputs {expr {[lindex $one 0] eq $group ? [lindex $one 2] : [continue]}}]
-    set ys [lmap one $inputs {expr {[lindex $one 0] eq $group ? [dict get $baselines [lindex $one 1]] : [continue]}}]
+    set xs [lmap one $inputs {expr {[lindex $one 0] eq $group ? [lindex $one 1] : [continue]}}]
+    set ys [lmap one $inputs {expr {[lindex $one 0] eq $group ? [lindex $one 2] : [continue]}}]
     puts [format "centroid of %-2s (%3d input gates): %+.3f um, %+.3f um from the centre" $group [llength $xs] \
         [expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - $centre_x}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys] - $centre_y}]]
 }

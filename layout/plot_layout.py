@@ -10,8 +10,8 @@ GDS = Path("build/layout/cherm_core.gds")
 PNG = Path("doc/cherm_core_layout.png")
 LAYERS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# show wells, active, poly and the three metals that the script draws
-SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0)}
+# show wells, active, poly and the four metals that the script draws
+SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0)}
 
 
 def main():
@@ -25,7 +25,7 @@ def main():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PNG), 900, 1200)
+    view.save_image(str(PNG), 1400, 800)
     print(f"plot_layout: wrote {PNG} ({PNG.stat().st_size // 1024} kB)")
 
 

@@ -19,7 +19,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
-Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The quad inputs are held at VCM through 100 kohm (outer) and 71 kohm (center) of rppd, so the operating point starts them where they run.
+Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
@@ -127,7 +127,7 @@ Run the tests (the pytest cases of the model and measurement code, the layout an
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
 ## Testbenches
 
@@ -140,11 +140,11 @@ make test
 | `noise` | command | DSB NF estimate at 1 MHz IF with each contribution and the OTA's noise gain |
 | `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz, with a real quadrature as the load |
 | `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
-| `startup` | deck | start-up time of a transconductor finger's current from a supply ramp, start-up branch current at the end |
+| `startup` | deck | start-up time of the transconductors' finger current (each quadrature's supply over its 410 input PMOS at mid-code) from a supply ramp, start-up branch current at the end |
 | `lo_recovery` | deck | clocks from each of the eight invalid counter states to the valid Johnson cycle |
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
-| `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only |
-| `gm_match` | deck | finger current and trim slice errors in fingers over mismatch samples, design use only |
+| `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only, on the schematic core |
+| `gm_match` | deck | finger current and trim slice errors in fingers over mismatch samples, design use only, on the schematic core |
 
 `signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path` or `gm_match`, so they run only with `make bench`. Besides the locked rows, the configuration holds rows of its own:
 

@@ -64,7 +64,20 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Equal quad-input resistors cost 2 dB of HR3.** The first DC path was 200 kohm of rppd from every quad input to VCM. The drift was gone (windows from 40 to 247 ns agreed within 0.03 dB in HR3 and HR5), but HR3 at mid-code fell from 40.6 to 38.6 dB and HR5 from 60.1 to 55.2 dB (`chain` at tt in design configurations, 2026-12-20). The 390 um resistor body puts the same capacitance on a 12-unit and a 17-unit quad input, and while a quad is open between its LO phases that node alone holds the path's current. A run with no resistor and the quad inputs started at VCM by `.ic` read 40.65 dB, and a decoupled VCM changed nothing, which located the loss. With 97.5 um long resistors 0.5 um (outer) or 0.71 um (center) wide, so that their conductance and body capacitance per unit are equal in every path, HR3 read 40.3 dB and HR5 58.3 dB. Those 35 and 50 kohm resistors load each TIA input with 14.6 kohm, and the IF response at bin 2 then missed its row at the crossed corner sf_1v08_hot (-0.112 dB). The resistors are now 195 um long (71 and 100 kohm), which reads -0.088 dB there, and HR3 of 39.8 dB and HR5 of 56.1 dB at tt. At 390 um (141 and 200 kohm) HR3 fell to 38.8 dB.
 
-**A node still settles at the slow corners.** With the quad inputs held at VCM the floor at bins 3 and 5 reads 94.8 dB at tt and 101.6 dB at ff_cold, but 65.6 dB at ss_hot and 73.6 dB at ss_cold (the `settle_floor` row in the CI run of commit c296052, 2026-12-20), against 75 dB. The operating point converged at both corners, so the start state is a DC solution that differs from the running state there. The node is not traced yet. The trim runs at tt, where the floor holds, and the row stands on the pending list.
+**Quad inputs moved with the TIA common mode at the slow corners.** With the quad inputs held at VCM the floor at bins 3 and 5 read 94.8 dB at tt and 101.6 dB at ff_cold, but 65.6 dB at ss_hot and 73.6 dB at ss_cold (the `settle_floor` row in the CI run of commit c296052, 2026-12-20), against 75 dB. A copy of the `floor` deck run to 480 ns with the inner nodes saved and averaged over two LO cycles (a design configuration, 2026-12-20) traced it to the common mode of the quad inputs. With the quads off, the TIA's common-mode loop holds its inputs and outputs 13.7 mV under VCM at ss_hot and 8.7 mV over it at ss_cold, against 0.07 mV at tt. At ss_hot the common-mode tail has 0.16 V of drain voltage against 0.22 V of saturation voltage and loses 8% of its current, and at ss_cold the first-stage loads sit 45 mV above their diode and mirror it by 7.0 instead of 6.7, so the common-mode pair must split off balance. Once the LO starts, the quads tie the quad inputs to the TIA inputs, and the quad-input resistors carry the difference into VCM, whose divider has about 8 kohm of source resistance. VCM then fell by 12.7 mV at ss_hot, the TIA followed it, and the quad inputs moved from 271.5 to 246.1 mV with a time constant of 34 ns (at ss_cold from 271.7 to 283.0 mV, 32 ns). Through the output coupling capacitors this kicked the transconductor outputs and NMOS self-bias gates, which rang for about 100 ns and modulated the gain. The same runs read the floor at 87.5 dB (ss_hot) and 98.4 dB (ss_cold) in a window from 240 ns, so it was settling and not a spur.
+
+The quad-input resistors now return to the output common mode of their own TIA, taken through 40 kohm from each output in the top level, and VCM feeds the TIAs alone. No DC current flows in that path, with the LO stopped or running, so the operating point starts the quad inputs where they run whatever the TIA's offset. The step left at the LO start is the 2 to 3 mV by which the switching quad inputs average below the TIA inputs.
+
+That alone cost the common-mode loop about 10 degrees (58.2 degrees at ss_cold in `tia_loop`, and 54.0 at the crossed corner ss_cold_bcs). VCM had followed the TIA's input common mode through the quad-input resistors and scaled the loop down by about 4 dB, and a run with the quads on an ideal copy of VCM lost the same margin. A 20 kohm resistor from the sense node to VCM restored it, but it turned the loop's offset into a pull on VCM, and at the hot crossings the output common mode fell by up to 17 mV and the IF response at bin 2 missed its row at sf_1v08_hot (-0.105 dB). Output sense resistors of 40 kohm recovered about 3 degrees. A 25 fF capacitor across each output sense resistor puts a lead near 80 MHz into the loop and passes no DC, so it is kept. The lowest common-mode margin over the crossed corners is now 65.1 degrees (ss_cold_bcs, against 63.0 before), and the IF response at bin 2 reads -0.070 dB at sf_1v08_hot.
+
+| corner | floor before (dB) | floor after (dB) | common-mode margin before (deg) | common-mode margin after (deg) |
+|---|---|---|---|---|
+| tt | 94.8 | 94.9 | 69.8 | 73.3 |
+| ss_hot | 65.6 | 81.8 | 69.7 | 75.5 |
+| ss_cold | 73.6 | 85.5 | 67.2 | 69.7 |
+| ff_cold | 101.6 | 97.6 | 69.0 | 72.2 |
+
+The figures after come from `floor` and `tia_loop` on 2026-12-20. The loaded-TIA testbenches (`tia_loop`, `tia_ac`, `startup`) and the drawn core's testbench carry the same two resistors, so their quads are referenced as in the top level.
 
 **Third-harmonic rejection near 40 dB at mid-code, three attempts.** The settled nominal chain reads HR3 of 39.8 dB at tt where the 17:12 weights allow 70.8 dB (the attempts below ran while the quad-input resistors were still changing, so each is compared with a run of the same cells without its change). An `.ac` run with the LO frozen and one path at a time (`path_ac` in a design configuration) puts the outer paths 1.2 degrees behind the center at 3 fLO and predicts 48.8 dB, so most of the residual comes from the switching itself. Each attempt below is one chain run at tt without mismatch (2026-12-20).
 
@@ -94,7 +107,31 @@ Three attempts followed, each checked by the chain on the extracted core at tt (
 2. The same, with each path's track lengths scaled so that its output and quad-input wiring per unit of weight and its gate wiring per finger are equal within 0.6%. HR3 read 23.9 dB, HR5 31.2 dB and CG 18.30 dB, with a cell of 334 by 530 um.
 3. The footer and header nodes balanced per finger too. HR3 read 23.4 dB, HR5 30.8 dB and CG 18.19 dB.
 
-A diagnostic run of the third attempt with every capacitor on the output nets scaled to a quarter read HR3 of 28.2 dB. So the balance is not what costs the rejection. The total wiring on the transconductor outputs (about 58 fF per unit against a few fF of drain) lowers each path's output impedance several times, and the paths' interaction through the shared summing node (see the HR3 attempts above) grows with it. The fix is a compact array with far less output wiring, for example the PMOS and NMOS drains of each finger joined on one track per row. The first drawn core is kept, because its 2 dB more gain holds cg_core at the slow corners, and the chain, trim and noise benches still simulate the schematic core.
+A diagnostic run of the third attempt with every capacitor on the output nets scaled to a quarter read HR3 of 28.2 dB. So the balance is not what costs the rejection. The total wiring on the transconductor outputs (about 58 fF per unit against a few fF of drain) lowers each path's output impedance several times, and the paths' interaction through the shared summing node (see the HR3 attempts above) grows with it. The fix is a compact array with far less output wiring. The first drawn core was kept until then, and the chain, trim and noise benches simulated the schematic core.
+
+**Which wiring costs the rejection.** The merged extraction of the first drawn core was simulated in the chain at tt with classes of its capacitors removed or replaced (one run each, `chain` on copies of the merged netlist, 2026-12-20). The figures are HR3, HR5 and CG at mid-code.
+
+| Capacitors kept | HR3 (dB) | HR5 (dB) | CG (dB) |
+|---|---|---|---|
+| none (drawn devices only) | 40.1 | 53.0 | 21.91 |
+| all | 22.0 | 29.7 | 20.64 |
+| every coupling capacitor moved to ground at both ends | 19.9 | 33.1 | 18.47 |
+| only those on the output nets | 23.1 | 31.5 | 21.45 |
+| all but those on the output nets | 36.8 | 42.1 | 21.11 |
+| all but those on the output and quad-input nets | 39.4 | 44.8 | 21.12 |
+| none, plus 10 fF per unit on each output net | 33.0 | 39.8 | 21.65 |
+| none, plus 25 fF per unit on each output net | 28.6 | 35.0 | 21.24 |
+| none, plus 50 fF per unit on each output net | 25.7 | 32.9 | 20.55 |
+
+The output nets (RAWP and RAWN) carry nearly the whole loss, and balance per unit does not remove it. Ten femtofarads per unit, balanced, already cost 7 dB of HR3, because the shared summing node's voltage at the LO harmonics reaches each output net through its quad, and the current that this drives into the output capacitance returns through the other paths' switching. The quad-input nets cost a further 2.6 dB, and the LO lines nothing. The core must therefore keep its output nets to a few femtofarads per unit.
+
+**Compact core.** The core was redrawn from multi-finger devices with shared diffusion, up to four fingers of one group to a column, each path's columns in one run per tier, and two P tiers above two N tiers that hold the same slots in reverse order. Each finger's PMOS and NMOS drains are joined by straight metal 1, one metal 2 strap runs along each path's run, and each output net leaves on its own metal 3 line through its own tiers. The output nets carry 28.5 to 29.9 fF each (2.39 fF per unit on the outer paths and 1.76 on the center), and the whole core 1.9 pF of wiring in 11,529 um2 against 14.2 pF in 82,736 um2. On the merged extraction the nominal chain at tt reads HR3 of 37.35 dB, HR5 of 49.37 dB and CG of 21.70 dB (`chain` on the merged extraction, 2026-12-20, 623 CPU-s). Two thirds of the output-net capacitance is coupling from drain to source and header stripes inside the devices, which follows the finger count, so the outer paths carry 36% more per unit than the center. The attempts on the way:
+
+1. The first DRC of the new script failed eleven rule groups: 0.4 um supply tracks at a 0.5 um pitch (M2.b, M2.e), via patches under the minimum metal 1 area (M1.d), via pads with no end cap (V1.c1, M2.c1, V2.c1), an inverter n-tap out of its well (NW.e), stubs past the stripe beside gate pads (M1.b) and an output line in a column with a group line (M3.e). Each was fixed by spacing or sizing.
+2. The first LVS found 106 NMOS against 74, because the early path's fixed fingers sat in two blocks per tier and the source lines join only inside a tier pair, so srcp_E and srcn_E split. The run straps also stopped at the empty slot of the one-finger slice. Each group's columns are now contiguous and the straps bridge that slot.
+3. A gate pad of the center run over a tap came 0.14 um from a bridged source segment (M2.b). The source level moved 0.1 um lower.
+4. The quad tracks at 0.5 um pitch put 56 and 61 fF on SUMP and SUMN and 18 fF between them, and HR3 read 36.79 dB. At 1.0 um pitch it reads 37.35 dB.
+5. Padding the center path's output nets with 10.7 fF each, to balance the wiring per unit (a netlist diagnostic), raised HR3 by 0.5 dB but cost 2.3 dB of HR5. It is not taken.
 
 ## Testbench pitfalls
 
