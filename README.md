@@ -19,7 +19,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
-Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
+Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses simulates the extracted core, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
@@ -42,50 +42,48 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit c296052 (`.ci/run`, 2026-12-20), from the schematic unless the row says otherwise, with each figure's margin to its limit in parentheses. That run ended SIGNOFF FAIL on `signoff/cherm.toml`, because the new row settle_floor missed at ss_hot and ss_cold and was not yet on the pending list. It is listed now, and every other failing item was already listed. `make test` stopped there, so `signoff/cherm_core.toml` was run by hand in the same clone right after, and ended SIGNOFF PASS (DRC clean, LVS matched, cg_core met at every corner, the layout fault caught). A second clean-clone run of commit 0fa9227, with the row listed, gave the same figures, ended SIGNOFF OPEN on `signoff/cherm.toml` and SIGNOFF PASS on `signoff/cherm_core.toml`, and took 3207 s of wall time for `make test`. No figure comes from the model yet, because the model bench is not built.
+The figures below come from the CI run on a clean clone of commit 3366d22 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. The run ended SIGNOFF OPEN on `signoff/cherm.toml` (18 of 27 spec items passed, and every failing item is a part that is not built yet and is on the pending list) and SIGNOFF PASS on `signoff/cherm_core.toml`, and `make test` took 3055 s of wall time on eight cores. No figure comes from the model yet, because the model bench is not built.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | 21.81 (+2.19) | 19.74 (+1.74) | 20.66 (+2.66) | 22.99 (+1.01) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | 21.81 (+2.19) | 19.73 (+1.73) | 20.65 (+2.65) | 22.99 (+1.01) |
-| function_tt, function, IRR (dB) | 30 or more | 87.8 (+57.8) | 66.1 (+36.1) | 70.6 (+40.6) | 76.7 (+46.7) |
+| cg_i, conversion gain to I (dB) | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
+| function_tt, function, IRR (dB) | 30 or more | 92.0 (+62.0) | 69.9 (+39.9) | 70.8 (+40.8) | 89.4 (+59.4) |
 | power (mW) | 30 or less | 15.8 (+14.2) | | | |
-| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | 8.81 (+4.19) | 10.81 (+2.19) | 9.39 (+3.61) | 7.84 (+5.16) |
-| tia_pm, differential phase margin (deg) | 55 or more | 67.7 (+12.7) | 72.7 (+17.7) | 63.2 (+8.2) | 66.7 (+11.7) |
-| cmfb_pm, common-mode phase margin (deg) | 55 or more | 69.8 (+14.8) | 69.7 (+14.7) | 67.2 (+12.2) | 69.0 (+14.0) |
-| startup, finger current start-up (us) | 2 or less | 1.41 (+0.59) | 1.49 (+0.51) | 1.59 (+0.41) | 1.23 (+0.77) |
-| lo_recovery, worst clocks over the invalid states | 5 or less | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
-| lo_sequence | 1 | 1 | 1 | 1 | 1 |
-| if_droop, TIA response at bin 2 (dB) | -0.1 or more | -0.038 (+0.062) | -0.045 (+0.055) | -0.063 (+0.037) | +0.009 (+0.109) |
-| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | 94.8 (+19.8) | 65.6 (-9.4), missed | 73.6 (-1.4), missed | 101.6 (+26.6) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | 20.65 (+2.65) | 18.41 (+0.41) | 19.34 (+1.34) | 21.91 (+2.09) |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | 8.93 (+4.07) | 10.96 (+2.04) | 9.56 (+3.44) | 7.94 (+5.06) |
+| tia_pm, differential phase margin (deg) | 55 or more | 67.0 (+12.0) | 71.9 (+16.9) | 62.6 (+7.6) | 66.0 (+11.0) |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | 73.1 (+18.1) | 75.6 (+20.6) | 69.5 (+14.5) | 72.0 (+17.0) |
+| startup, finger current start-up (us) | 2 or less | 1.37 (+0.63) | 1.42 (+0.58) | 1.53 (+0.47) | 1.20 (+0.80) |
+| lo_recovery, worst clocks over the invalid states (LO schematic) | 5 or less | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
+| lo_sequence (LO schematic) | 1 | 1 | 1 | 1 | 1 |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | -0.039 (+0.061) | -0.037 (+0.063) | -0.063 (+0.037) | +0.006 (+0.106) |
+| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | 99.5 (+24.5) | 88.5 (+13.5) | 89.6 (+14.6) | 100.9 (+25.9) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.54 (+2.54) | 22.87 (+1.13) |
 | model_cg, model against transistors (dB) | 0.7 or less | not built | | | |
 
 The ten fixed-seed mismatch samples at tt give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
-| hr3_pre, HR3 at mid-code (dB) | 30 or more | 37.11 (sample 3) | 37.11 to 40.35 | 7.11 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 50.46 (sample 9) | 50.46 to 55.06 | 20.46 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 56.43 (sample 3) | 56.43 to 65.54 | 11.43 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 39.86 (sample 3) | 39.86 to 48.97 | 9.86 |
-| irr_post, IRR after trim (dB) | 30 or more | 38.41 (sample 6) | 38.41 to 48.26 | 8.41 |
+| hr3_pre, HR3 at mid-code (dB) | 30 or more | 35.73 (sample 3) | 35.73 to 36.94 | 5.73 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.82 (sample 9) | 45.82 to 54.19 | 15.82 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 55.97 (sample 1) | 55.97 to 63.55 | 10.97 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.46 | 9.89 |
+| irr_post, IRR after trim (dB) | 30 or more | 42.52 (sample 3) | 42.52 to 55.98 | 12.52 |
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.07 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 21 and 23 on the early paths and between 10 and 13 on the late paths, about four steps either side of mid-code (16), because the nominal extracted chain reads HR3 of 37.3 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.12 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
-The settle_floor row misses at the slow corners, so HR3 and HR5 read by the chain at ss_hot and ss_cold carry an error of up to several dB from a node that still settles. The trim and its rows run at tt, where the floor is 94.8 dB.
+The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.3, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.2, 59.7, 56.8 and 46.8 dB, on the extracted core.
 
-The drawn core is DRC clean and matches LVS. Its CG row comes from the extracted core with its parallel fingers merged (`make extract`). The chain, trim and noise benches still simulate the schematic core, because the drawn core's output wiring costs the nominal chain 17.6 dB of HR3 (22.1 against 39.7 dB at tt, `signoff/pending`).
-
-In the same run one chain transient took 733 CPU-seconds at tt (626 to 846 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 339 time points per LO cycle at tt, 4.1 Newton iterations per point and 11% rejected points, and device evaluation takes 87 to 89% of its time, so neither a longer maximum step (more rejected points, 5% slower in a 60 ns trial) nor the solver is a lever. One chain run on the extracted core took 527 CPU-seconds at tt with five other runs beside it, where its 2910 capacitors raise the solver's share to a third. The longest bench is the trim, at 1036 to 1157 CPU-seconds a sample. `make test` took 44.5 minutes of wall time up to the end of `signoff/cherm.toml`, and the core configuration 16 minutes more, beside other runs (its bench took 710 to 929 CPU-seconds a corner).
+In the same run one chain transient took 684 CPU-seconds at tt (601 to 780 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 76 to 79% of its time on the extracted core, so neither a longer maximum step nor the solver is a lever. The longest bench is the trim, at 966 to 1031 CPU-seconds a sample. `signoff/cherm.toml` took 43 minutes of wall time and `signoff/cherm_core.toml` 8 minutes (its bench took 327 to 446 CPU-seconds a corner).
 
 Every row that is not met yet, every part that is not built yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdict.
 
 ## Design records
 
-These runs were made once while designing, outside CI, and come from the schematic at tt, 1.2 V, without mismatch, on 2026-12-20, with the cells of this commit.
+These runs were made once while designing, outside CI, and come from the schematic core at tt, 1.2 V, without mismatch, on 2026-12-20, with the cells of commit f537807, whose quad-input resistors still returned to VCM. They were not run again on the extracted core.
 
-At tt the chain reads a settled circuit from 40 ns on, while at ss_hot and ss_cold a node still settles (the settle_floor row above). The nominal chain trimmed with the codes that the trim bench solves at tt (early 20 and late 13 on I and on Q) was run to 423.5 ns and read in windows of 64 LO cycles opening at 40 and at 240 ns:
+At tt the chain read a settled circuit from 40 ns on. At ss_hot and ss_cold a node then still settled, which the quad-input resistors, now returned to each TIA's own common mode, have removed (the settle_floor row above). The nominal chain trimmed with the codes that the trim bench solves at tt (early 20 and late 13 on I and on Q) was run to 423.5 ns and read in windows of 64 LO cycles opening at 40 and at 240 ns:
 
 | window | CG I / Q (dB) | HR3 I / Q (dB) | HR5 I / Q (dB) |
 |---|---|---|---|
@@ -94,7 +92,7 @@ At tt the chain reads a settled circuit from 40 ns on, while at ss_hot and ss_co
 
 With the harmonic tones removed (the `floor` deck run to 423.5 ns), the output at bins 3 and 5 was 94.8 dB or more below the wanted tone from 40 ns and 121 dB or more from 240 ns, and CG moved by 0.0005 dB between the windows. Before the quad inputs had their DC path, a run of the untrimmed chain to 400 ns read HR3 of 42.8 and 39.3 dB in the 40 ns window against 40.6 and 40.7 dB settled (Design failures, Chain and trim testbenches).
 
-The nominal chain reads HR3 of 39.7 dB at mid-code. The trim at 27 C (`trim_hold`, codes early 20 and late 13 on I and Q) gives the following, with the codes held at both ends of the temperature range:
+The nominal chain on the schematic core read HR3 of 39.7 dB at mid-code. The trim at 27 C (`trim_hold`, codes early 20 and late 13 on I and Q) gives the following, with the codes held at both ends of the temperature range:
 
 | temperature | HR3 (dB) | HR5 (dB) | IRR (dB) |
 |---|---|---|---|
