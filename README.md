@@ -19,7 +19,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
-Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses simulates the extracted core, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
+Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
@@ -81,7 +81,7 @@ Every row that is not met yet, every part that is not built yet and every budget
 
 ## Design records
 
-These runs were made once while designing, outside CI, and come from the schematic core at tt, 1.2 V, without mismatch, on 2026-12-20, with the cells of commit f537807, whose quad-input resistors still returned to VCM. They were not run again on the extracted core.
+These runs were made once while designing, outside CI, and come from the schematic core at tt, 1.2 V, without mismatch, on 2026-12-20, with the cells of commit f537807, whose quad-input resistors still returned to VCM, unless a paragraph names the extracted core. The settled-window and matching runs were not made again on the extracted core.
 
 At tt the chain read a settled circuit from 40 ns on. At ss_hot and ss_cold a node then still settled, which the quad-input resistors, now returned to each TIA's own common mode, have removed (the settle_floor row above). The nominal chain trimmed with the codes that the trim bench solves at tt (early 20 and late 13 on I and on Q) was run to 423.5 ns and read in windows of 64 LO cycles opening at 40 and at 240 ns:
 
@@ -92,13 +92,15 @@ At tt the chain read a settled circuit from 40 ns on. At ss_hot and ss_cold a no
 
 With the harmonic tones removed (the `floor` deck run to 423.5 ns), the output at bins 3 and 5 was 94.8 dB or more below the wanted tone from 40 ns and 121 dB or more from 240 ns, and CG moved by 0.0005 dB between the windows. Before the quad inputs had their DC path, a run of the untrimmed chain to 400 ns read HR3 of 42.8 and 39.3 dB in the 40 ns window against 40.6 and 40.7 dB settled (Design failures, Chain and trim testbenches).
 
-The nominal chain on the schematic core read HR3 of 39.7 dB at mid-code. The trim at 27 C (`trim_hold`, codes early 20 and late 13 on I and Q) gives the following, with the codes held at both ends of the temperature range:
+The trim was also held over temperature on the extracted core of commit 3366d22 (`trim_hold` at tt, 1.2 V, 2026-12-20, 1632 s of wall time in one process). The nominal chain reads HR3 of 37.3 dB at mid-code there, and the trim at 27 C sets early 21 and late 11 on I and on Q. The codes are then held at both ends of the temperature range:
 
 | temperature | HR3 (dB) | HR5 (dB) | IRR (dB) |
 |---|---|---|---|
-| -20 C, codes held | 59.2 | 47.0 | 78.5 |
-| 27 C, trimmed here | 59.8 | 47.4 | 91.6 |
-| 85 C, codes held | 57.7 | 46.7 | 85.5 |
+| -20 C, codes held | 58.3 | 46.1 | 72.8 |
+| 27 C, trimmed here | 62.1 | 46.7 | 91.7 |
+| 85 C, codes held | 62.6 | 45.4 | 94.2 |
+
+On the schematic core of commit f537807 the same bench read 59.2, 59.8 and 57.7 dB of HR3 at -20, 27 and 85 C, with codes early 20 and late 13.
 
 A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
 
