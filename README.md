@@ -44,24 +44,24 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 The figures below come from the CI run on a clean clone of commit 3366d22 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. The run ended SIGNOFF OPEN on `signoff/cherm.toml` (18 of 27 spec items passed, and every failing item is a part that is not built yet and is on the pending list) and SIGNOFF PASS on `signoff/cherm_core.toml`, and `make test` took 3055 s of wall time on eight cores. No figure comes from the model yet, because the model bench is not built.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
-| function_tt, function, IRR (dB) | 30 or more | 92.0 (+62.0) | 69.9 (+39.9) | 70.8 (+40.8) | 89.4 (+59.4) |
-| power (mW) | 30 or less | 15.8 (+14.2) | | | |
-| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | 8.93 (+4.07) | 10.96 (+2.04) | 9.56 (+3.44) | 7.94 (+5.06) |
-| tia_pm, differential phase margin (deg) | 55 or more | 67.0 (+12.0) | 71.9 (+16.9) | 62.6 (+7.6) | 66.0 (+11.0) |
-| cmfb_pm, common-mode phase margin (deg) | 55 or more | 73.1 (+18.1) | 75.6 (+20.6) | 69.5 (+14.5) | 72.0 (+17.0) |
-| startup, finger current start-up (us) | 2 or less | 1.37 (+0.63) | 1.42 (+0.58) | 1.53 (+0.47) | 1.20 (+0.80) |
-| lo_recovery, worst clocks over the invalid states (LO schematic) | 5 or less | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
-| lo_sequence (LO schematic) | 1 | 1 | 1 | 1 | 1 |
-| if_droop, TIA response at bin 2 (dB) | -0.1 or more | -0.039 (+0.061) | -0.037 (+0.063) | -0.063 (+0.037) | +0.006 (+0.106) |
-| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | 99.5 (+24.5) | 88.5 (+13.5) | 89.6 (+14.6) | 100.9 (+25.9) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | 21.69 (+2.31) | 19.65 (+1.65) | 20.54 (+2.54) | 22.87 (+1.13) |
-| model_cg, model against transistors (dB) | 0.7 or less | not built | | | |
+| row | limit | from | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.0 (+62.0) | 69.9 (+39.9) | 70.8 (+40.8) | 89.4 (+59.4) |
+| power (mW) | 30 or less | extracted core | 15.8 (+14.2) | | | |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 8.93 (+4.07) | 10.96 (+2.04) | 9.56 (+3.44) | 7.94 (+5.06) |
+| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 67.0 (+12.0) | 71.9 (+16.9) | 62.6 (+7.6) | 66.0 (+11.0) |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 73.1 (+18.1) | 75.6 (+20.6) | 69.5 (+14.5) | 72.0 (+17.0) |
+| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.37 (+0.63) | 1.42 (+0.58) | 1.53 (+0.47) | 1.20 (+0.80) |
+| lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
+| lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.039 (+0.061) | -0.037 (+0.063) | -0.063 (+0.037) | +0.006 (+0.106) |
+| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.5 (+24.5) | 88.5 (+13.5) | 89.6 (+14.6) | 100.9 (+25.9) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.54 (+2.54) | 22.87 (+1.13) |
+| model_cg, model against transistors (dB) | 0.7 or less | model | not built | | | |
 
-The ten fixed-seed mismatch samples at tt give:
+The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|

@@ -133,7 +133,11 @@ The output nets (RAWP and RAWN) carry nearly the whole loss, and balance per uni
 4. The quad tracks at 0.5 um pitch put 56 and 61 fF on SUMP and SUMN and 18 fF between them, and HR3 read 36.79 dB. At 1.0 um pitch it reads 37.35 dB.
 5. Padding the center path's output nets with 10.7 fF each, to balance the wiring per unit (a netlist diagnostic), raised HR3 by 0.5 dB but cost 2.3 dB of HR5. It is not taken.
 
+The first drawn core could not have been trimmed. A trim run on its extraction at tt (2026-12-20, stopped after the solve) read a residual of 21.8 dB on I and 22.0 dB on Q and solved the late code to 0 on both, the end of its range.
+
 ## Testbench pitfalls
+
+**Benches that probed the core's devices by name.** With the extracted core in `signoff/cherm.toml`, `startup` stopped with "no such device or model name n.xqi.xcore.xmpp_c" at ss_cold (`signoff sim`, 2026-12-20), because the extraction numbers its devices X0, X1 and so on. The noise bench ran but counted the quad switches, which it found by their schematic names, among the transconductor noise. `startup` now takes a finger's current as each quadrature's supply current over its 410 input PMOS at mid-code, and the noise bench reads the quad switches from the core's netlist as the devices whose gate is an LO port. `gm_path` and `gm_match`, which no row uses, run on the schematic core.
 
 **Noise contributions read from the wrong columns.** ngspice names some parts of a resistor's noise with spaces (for example `nr1_body 1/f noise`), so a header written by `wrdata ... all` split into more names than values, and the first noise run found no source noise at all. The noise bench now takes each device's total from the vector listing (a total is a name that starts other names), writes those in groups, and fails unless the totals add up to the whole output noise within 1%.
 
