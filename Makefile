@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/cherm.toml
 CORNER ?= tt
 
-.PHONY: test pytest signoff chain bench crossings pending clean layout extract
+.PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records
 
 # pytest cases of the model and measurement code, the drawn core, then every sign-off check
 test: pytest extract signoff
@@ -27,6 +27,14 @@ chain:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
 
+# trim register through the OpenROAD flow, with its slack, DRC and antenna figures
+flow:
+	signoff sim $(CONFIG) flow
+
+# trim register testbench and reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic
+
 # shortest benches of every block at the crossed corners, outside CI, into build/crossings
 crossings:
 	$(PYTHON) crossings/run.py
@@ -41,6 +49,16 @@ layout:
 extract: layout
 	signoff extract layout/extract.toml cherm_core
 	$(PYTHON) layout/merge_extracted.py build/extracted/cherm_core.spice build/extracted/cherm_core.merged.spice
+
+# model records over the LO range and temperature, outside CI, into build/records
+records:
+	signoff sim $(CONFIG) records --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/records
+	$(PYTHON) benches/records.py --merge build/signoff/records build/records
+
+# datasheet plots in doc/ from the runs under build/signoff, with matplotlib (the plot extra)
+# name the run behind them: make plots PLOTFLAGS='--label "CI run of commit 3366d22"'
+plots:
+	$(PYTHON) doc/plots.py $(PLOTFLAGS)
 
 pending:
 	@cat signoff/pending

@@ -197,5 +197,13 @@ echo "lo_skew_ps = $&skew"
 echo "lo_rise_ps = $&rise_ps"
 echo "lo_fall_ps = $&fall_ps"
 echo "lo_power_mw = $&power_mw"
+
+* keep the settled LO lines for the datasheet plots
+let cut-tstart = t0
+let cut-tstop = 14e-9
+cutout v(lo_ie_p) v(lo_ie_n) v(lo_ic_p) v(lo_ic_n) v(lo_il_p) v(lo_il_n) v(lo_qe_p) v(lo_qe_n) v(lo_qc_p) v(lo_qc_n) v(lo_ql_p) v(lo_ql_n)
+set wr_singlescale
+set wr_vecnames
+wrdata lo_phases.txt v(lo_ie_p) v(lo_ie_n) v(lo_ic_p) v(lo_ic_n) v(lo_il_p) v(lo_il_n) v(lo_qe_p) v(lo_qe_n) v(lo_qc_p) v(lo_qc_n) v(lo_ql_p) v(lo_ql_n)
 .endc
 .end

@@ -78,6 +78,11 @@ let dm_lg_27m_db = lg_bin5_db
 let ota_gbw_mhz = a_bin5*27.34375
 let dm_lg_dc_db = tdb[0]
 
+* keep the loop curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop_dm.txt tdb tph
+
 * common-mode loop, voltage then current injection
 echo "breaking the common-mode loop"
 alter @iinjp[acmag] = 0
@@ -105,6 +110,7 @@ meas ac phase_cm_deg find tph when tmag=1 fall=1
 let cm_pm_deg = 180 + phase_cm_deg
 let cm_ugf_mhz = ugf_cm_hz/1e6
 let cm_lg_dc_db = tdb[0]
+wrdata tia_loop_cm.txt tdb tph
 
 echo "dm_lg_dc_db = $&ac2.dm_lg_dc_db"
 echo "dm_lg_27m_db = $&ac2.dm_lg_27m_db"

@@ -104,3 +104,46 @@ def synthesize(plan, quadrature, tones, lo_delay_s=0.0, gm_phase_deg=None, start
                 phasor = np.conj(rf * lo * extra)
                 signal += np.real(phasor * np.exp(-2j * np.pi * offset * time))
     return time, signal
+
+
+def lo_coefficient(order, rise_rad, fall_rad):
+    """a_-n of a +-1 LO that is high from rise_rad to fall_rad of its period.
+
+    a_-n = (exp(j n rise) - exp(j n fall)) / (-j pi n). With rise 0 and fall pi this is
+    lo_harmonic(n), and a path clocked phi late multiplies it by exp(j n phi).
+    """
+    return (np.exp(1j * order * rise_rad) - np.exp(1j * order * fall_rad)) / (-1j * np.pi * order)
+
+
+@dataclass
+class Path:
+    """One transconductor and quad: admittance from the RF pins to the TIA input and its LO edges.
+
+    admittance maps an LO harmonic n to the differential current into the TIA per RF volt
+    at the tone near n fLO, with the quad frozen on its LO+ half. rise_rad and fall_rad are
+    the LO crossings of the path in radians of fLO.
+    """
+
+    admittance: dict
+    rise_rad: float
+    fall_rad: float
+
+    def conversion(self, order):
+        return self.admittance[order] * lo_coefficient(order, self.rise_rad, self.fall_rad)
+
+
+def quadrature_conversion(paths, order):
+    """IF current per RF volt of a quadrature for a tone near n fLO: sum of y_k(n) a_-n,k."""
+    return sum(path.conversion(order) for path in paths)
+
+
+def third_residual(paths):
+    """Third-harmonic residual r = C3 conj(u1)^3 / |C1| of a quadrature, u1 the unit phasor of C1.
+
+    It is the residual that the trim bench reads from a chain run, with the IF phase of
+    the TIA taken out, so the same solver and step sensitivities apply.
+    """
+    first = quadrature_conversion(paths, 1)
+    third = quadrature_conversion(paths, 3)
+    unit = first / abs(first)
+    return third * np.conj(unit) ** 3 / abs(first)
