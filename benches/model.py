@@ -227,8 +227,13 @@ def measure_transimpedance(session, frequencies=tuple(IF_HZ)):
 
 
 def measure_tia_cubic(session, transimpedance):
-    """Static transfer of the loaded TIA from differential input current to output voltage."""
-    span = 0.6 / abs(transimpedance)
+    """Static transfer of the loaded TIA from differential input current to output voltage.
+
+    The sweep reaches 0.25 V of differential output, the swing of two in-band tones at -33 dBm.
+    Nearer its 0.6 V limit the output clips, and a polynomial over the whole swing reads a3 of
+    the clipping rather than of the small-signal transfer.
+    """
+    span = 0.25 / abs(transimpedance)
     step = span / 30
     session.run(f"dc iif {-span} {span} {step}", "let vdiff = v(outp) - v(outn)",
                 "wrdata tia_transfer.txt vdiff", "destroy all")

@@ -37,7 +37,7 @@ XM1N1 e1 q0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM1P3 y1 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
 XM1N2 y1 x1 n1b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
 XM1N3 n1b ckc VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XM1P4 q1n y1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XM1P4 q1n y1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 $ wider than the other stages, q1n feeds the retiming input with the least setup margin at ss_hot
 XM1P5 q1n rstn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, the pull-down is cut while RST is high
 XM1N4 q1n ckc n1c VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ three-high stack with the reset cut
 XM1N5 n1c y1 n1d VSS sg13_lv_nmos w=6u l=0.13u ng=3

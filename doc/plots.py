@@ -340,8 +340,9 @@ def lo_range(plt, records, label, out):
     table = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
+            trimmed = float(row["hr3_trimmed_db"]) if row.get("hr3_trimmed_db") else None
             table.setdefault(row["corner"], []).append(
-                (float(row["flo_ghz"]), float(row["cg_db"]), float(row["hr3_db"]), float(row["hr5_db"])))
+                (float(row["flo_ghz"]), float(row["cg_db"]), float(row["hr3_db"]), float(row["hr5_db"]), trimmed))
     if not table:
         raise MissingInput(f"{path} holds no rows")
 
@@ -353,13 +354,16 @@ def lo_range(plt, records, label, out):
         gain.plot(frequency, [row[1] for row in rows], "o-", color=f"C{index}", markersize=3, linewidth=1.1, label=corner)
         rejection.plot(frequency, [row[2] for row in rows], "o-", color=f"C{index}", markersize=3, linewidth=1.1)
         rejection.plot(frequency, [row[3] for row in rows], "s--", color=f"C{index}", markersize=3, linewidth=1.0)
+        if all(row[4] is not None for row in rows):
+            rejection.plot(frequency, [row[4] for row in rows], "^:", color=f"C{index}", markersize=3, linewidth=1.0)
     gain.set_ylabel("conversion gain (dB)")
     rejection.set_ylabel("rejection (dB)")
     rejection.set_xlabel("fLO (GHz)")
-    gain.set_title("Conversion gain, HR3 and HR5 over the LO range", fontsize=10, pad=16)
+    gain.set_title("Conversion gain, HR3 and HR5 over the LO range (model, no mismatch)", fontsize=10, pad=16)
     gain.legend(fontsize=7, ncol=len(corners), loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
-    keys = [Line2D([], [], color="0.3", marker="o", markersize=3, label="HR3"),
-            Line2D([], [], color="0.3", marker="s", markersize=3, linestyle="--", label="HR5")]
+    keys = [Line2D([], [], color="0.3", marker="o", markersize=3, label="HR3, mid-code"),
+            Line2D([], [], color="0.3", marker="s", markersize=3, linestyle="--", label="HR5, mid-code"),
+            Line2D([], [], color="0.3", marker="^", markersize=3, linestyle=":", label="HR3, codes of 0.35 GHz")]
     rejection.legend(handles=keys, fontsize=7)
     for axis in (gain, rejection):
         axis.grid(alpha=0.3)

@@ -18,10 +18,15 @@ def odd_coefficients(drive, response, order=7):
     if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(response))):
         raise ValueError("transfer curve holds a value that is not finite")
     response = response - np.interp(0.0, drive, response)
+
+    # fit on the drive scaled to one, or the high powers of a small drive vanish from the solve
+    scale = np.max(np.abs(drive))
+    if scale == 0:
+        raise ValueError("transfer curve has no drive")
     powers = list(range(1, order + 1, 2))
-    matrix = np.column_stack([drive ** power for power in powers])
+    matrix = np.column_stack([(drive / scale) ** power for power in powers])
     coefficients, *_ = np.linalg.lstsq(matrix, response, rcond=None)
-    return coefficients[0], coefficients[1]
+    return coefficients[0] / scale, coefficients[1] / scale ** 3
 
 
 def iip3_amplitude(a1, a3):

@@ -89,6 +89,15 @@ def test_cubic_of_known_coefficient_gives_textbook_iip3():
     assert iip3_amplitude(first, third) == pytest.approx(np.sqrt(4 / 3 * a1 / abs(a3)), rel=1e-9)
 
 
+def test_cubic_of_a_microampere_drive():
+    # a TIA swept over +-150 uA, with a fifth-order bend that must not leak into a3
+    a1, a3, a5 = 4000.0, -5e8, -2e16
+    drive = np.linspace(-150e-6, 150e-6, 61)
+    first, third = odd_coefficients(drive, a1 * drive + a3 * drive ** 3 + a5 * drive ** 5)
+    assert first == pytest.approx(a1, rel=1e-6)
+    assert third == pytest.approx(a3, rel=1e-6)
+
+
 def test_intercept_power_and_cascade():
     # 1 V peak into 100 ohm is 5 mW
     assert amplitude_dbm(1.0) == pytest.approx(6.99, abs=0.01)

@@ -1,0 +1,151 @@
+# Cherm datasheet
+
+Cherm is an I/Q downconversion mixer for the full-band capture receiver of a cable-network gateway, on IHP SG13G2 at 1.2 V. It converts an RF channel at fLO (0.15 to 0.35 GHz) to differential I and Q at baseband and rejects the carriers that sit at the third and fifth LO harmonics. Each quadrature sums three current-driven paths, clocked 45 degrees apart and weighted 12 : 17 : 12 unit inverter slices. A 5-bit gain trim on each outer path nulls the third-harmonic residual that mismatch leaves, LO phase error included, so you trim once and the rejection holds over temperature.
+
+You supply one clock at 8 fLO, the RF input from a 100 ohm differential source and the four trim words, either on static pins or through the serial trim register. The outputs drive an ADC-like load of 100 ohm in series with 1 pF per pin.
+
+## Block diagram
+
+```
+              +-------------+  eight 45-degree LO phases, one buffered pair per quad
+  CLK ------->|  cherm_lo   |-----------------------------------------+
+  RST ------->|  Johnson    |                                         |
+              +-------------+                                         v
+           +--> transconductor, early (44 + 0..31 fingers) --> quad 315/135 --+
+  RFP/RFN -+--> transconductor, center (85 fingers) ----------> quad   0/180 --+--> TIA --> IP/IN
+           +--> transconductor, late (44 + 0..31 fingers) ---> quad  45/225 --+
+           |
+           +--> the same three paths ----------------> quads 45/225, 90/270, 135/315 --> TIA --> QP/QN
+
+  cherm_bias: constant-gm bias, VBP to the six transconductors, currents and VCM to the TIAs
+  cherm_trim: SCLK, SDATA, SLOAD, RESET_N --> TRIM_* (20 pins) and RST
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
+| RFP, RFN | input | RF input, AC-coupled inside, from a 100 ohm differential source |
+| CLK | input | 8 fLO clock at CMOS levels, 1.2 to 2.8 GHz, rising edge used |
+| RST | input | divider reset, active high, asynchronous |
+| TRIM_I_EARLY4..0, TRIM_I_LATE4..0, TRIM_Q_EARLY4..0, TRIM_Q_LATE4..0 | input | static trim words of the four outer paths, mid-code 10000 |
+| IP, IN, QP, QN | output | differential baseband outputs |
+
+The trim register (`rtl/cherm_trim.sv`) drives the 20 trim pins and RST from a serial port.
+
+| pin | direction | function |
+|---|---|---|
+| RESET_N | input | asynchronous reset, active low: every trim word to 10000, shift register cleared, RST asserted |
+| SCLK | input | shift clock, rising edge used, up to 50 MHz |
+| SDATA | input | serial data, sampled on the rising edge of SCLK |
+| SLOAD | input | load strobe, sampled on the rising edge of SCLK |
+| TRIM_I_EARLY[4:0], TRIM_I_LATE[4:0], TRIM_Q_EARLY[4:0], TRIM_Q_LATE[4:0] | output | to the trim pins of the mixer |
+| RST | output | to the mixer's RST pin |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| LO frequency fLO | 0.15 | | 0.35 | GHz |
+| clock CLK (8 fLO), edges 40 ps (10 to 90%) through 50 ohm | 1.2 | | 2.8 | GHz |
+| RF source impedance, differential | | 100 | | ohm |
+| output load per pin, in series | | 100 ohm, 1 pF | | |
+| SCLK | | | 50 | MHz |
+
+## Electrical characteristics
+
+The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor figures come from the CI run on a clean clone of commit 3366d22 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the bias, LO generator and TIAs their schematics. Model figures come from `signoff sim signoff/cherm.toml model --corner tt,ss_hot,ss_cold,ff_cold` on 2026-12-20, with the cells of the same commit. The cells have not changed since that CI run.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.65 | 21.69 | 22.87 | dB | extracted core |
+| model against transistor conversion gain | 32-cycle chain run, I and Q | 0.16 | 0.21 | 0.41 | dB | model |
+| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 36.9 | 37.3 | 37.3 | dB | extracted core |
+| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 46.8 | 49.2 | 59.7 | dB | extracted core |
+| HR3, mid-code | ten mismatch samples at tt | 35.73 | | 36.94 | dB | extracted core |
+| HR5, mid-code | ten mismatch samples at tt | 45.82 | | 54.19 | dB | extracted core |
+| HR3 after trim | ten mismatch samples at tt, codes from the model's solver | 55.97 | | 63.55 | dB | extracted core |
+| HR5 after trim | ten mismatch samples at tt | 39.89 | | 48.46 | dB | extracted core |
+| image rejection after trim | ten mismatch samples at tt | 42.52 | | 55.98 | dB | extracted core |
+| image rejection, no mismatch | wanted tone | 69.9 | 92.0 | | dB | extracted core |
+| HR3 after trim over 200 mismatch draws | tt, worst and median | 53.67 | 59.83 | | dB | model |
+| in-band IIP3 | referred to 100 ohm differential | -8.66 | -4.63 | -0.51 | dBm | model |
+| DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 7.94 | 8.93 | 10.96 | dB | extracted core |
+| supply power | fLO 0.35 GHz, whole mixer | 9.41 | 15.80 | 20.35 | mW | extracted core |
+| TIA differential loop phase margin | loaded by a quadrature and the output RC | 62.6 | 67.0 | 71.9 | deg | TIA schematic |
+| TIA common-mode loop phase margin | same | 69.5 | 73.1 | 75.6 | deg | TIA schematic |
+| TIA transimpedance at DC, differential | | 3.60 | 3.99 | 4.40 | kohm | TIA schematic |
+| TIA IF corner (-3 dB) | | 72.7 | 99.7 | 126.5 | MHz | TIA schematic |
+| IF response at 10.9 MHz, relative to DC | | -0.063 | -0.039 | +0.006 | dB | TIA schematic |
+| bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.20 | 1.37 | 1.53 | us | bias schematic |
+| LO recovery from an invalid counter state | worst of the eight invalid states | | 5 | 5 | clocks | LO schematic |
+| LO duty cycle at the switch gates | tt, 2.8 GHz clock | 49.1 | | 49.2 | % | LO schematic |
+| LO phase skew at the switch gates | tt, 2.8 GHz clock | | 0.61 | | ps | LO schematic |
+
+The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing --corner tt` (2026-12-20). At ss_hot and ss_cold the LO skew rises to 4.6 and 5.8 ps (`lo_timing` with the extracted core as the load, commit 3366d22), which the trim absorbs as a phase error of each path.
+
+The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 54.72 dB, so the spread comes from the trim solver's single step on the measured lattice and not from the slices' own errors. The model's IIP3 misses the -5 dBm stretch goal at ss_hot (-8.66 dBm) and ss_cold (-5.61 dBm), where the TIA's output stage limits it.
+
+## Trimming
+
+The trim moves the gain of each outer path by 1/60 of the path per code step, from 44 to 75 fingers (codes 0 to 31, 1 finger a step). One step moves the third-harmonic residual by 1.96e-3 of the wanted signal, which is HR3 of 54.1 dB, along an axis at -135 degrees (early path) or +135 degrees (late path). The two axes are at right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal, HR3 of 57.2 dB or better with exact slices.
+
+Trim each quadrature once, at 27 C and the LO frequency that you use most:
+
+1. Reset the register (RESET_N low, then high with SCLK idle). Every word is at mid-code and RST is asserted.
+2. Shift in the mid-code frame 0x84210 and strobe SLOAD. This also releases RST, and the divider starts.
+3. Apply two tones of equal amplitude, one at fLO + 10.9 MHz and one at 3 fLO + 16.4 MHz, and measure the complex outputs H1 and H3 at 10.9 and 16.4 MHz on I and on Q, with the source phasors T1 and T3 of the tones over the same window.
+4. Form each quadrature's residual r = (H3/T3) conj(u)^3 / |H1/T1|, where u is the unit phasor of H1/T1, and take out the TIA's IF phase, exp(-j(phi3 - 3 phi1)), with phi1 and phi3 the TIA's phase at the two IF frequencies. The cube of u removes the LO delay and the window start.
+5. Solve r + a s_E + b s_L = 0 for real a and b, with s_E = -(0.2/(3S)) exp(-j 135 deg), s_L = -(0.2/(3S)) exp(+j 135 deg) and S = 17 + 12 sqrt(2). The codes are 16 + a and 16 + b, rounded to the best of the neighbouring lattice points and held within 0 to 31. `model.trim.solve` does this step, and a code that would leave the range is flagged.
+6. Shift in the frame and strobe SLOAD. Where HR3 is still under 50 dB, measure once more and refine by one secant step (`model.trim.refine`), which rescales both axes by the ratio of the measured to the predicted change.
+
+A frame is 20 bits, shifted in MSB first in the order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. Change SDATA and SLOAD between 0.5 and 5 ns after a rising edge of SCLK. The register samples SLOAD on the next rising edge, and when it is high it loads all 20 outputs together and does not shift, so the pins stay static while a frame is shifted in. The first load after reset releases RST.
+
+For example, the nominal extracted mixer trims to early 21 and late 11 on both quadratures. The words are 10101 and 01011, the frame is 10101 01011 10101 01011, and you shift in 0xAAEAB.
+
+| code | early word | late word | frame |
+|---|---|---|---|
+| mid-code | 10000 | 10000 | 0x84210 |
+| early 21, late 11 on I and Q | 10101 | 01011 | 0xAAEAB |
+
+The codes found at 27 C held HR3 at 58.3 dB at -20 C and 62.6 dB at 85 C on the extracted core (`trim_hold` at tt, commit 3366d22, 2026-12-20).
+
+## Trim register
+
+The register is synthesised and placed and routed with the PDK's stock OpenROAD flow for ihp-sg13g2 (41 flip-flops). Its timing is checked at the slow and fast corners with a 5% derate, one corner at a time, with the routed parasitics.
+
+| figure | value | unit |
+|---|---|---|
+| setup slack, slow corner | 8.75 | ns |
+| hold slack, slow corner | 0.361 | ns |
+| setup slack, fast corner | 9.47 | ns |
+| hold slack, fast corner | 0.122 | ns |
+| routing violations after detailed routing | 0 | |
+| antenna violations | 0 | |
+
+These come from `signoff sim signoff/cherm.toml flow` on 2026-12-20. The self-checking testbench (every word in both bit orders, a strobe in the middle of a frame, back-to-back frames and reset at every point of a frame) found no failure in 10,140 checks, and the reset test found no unknown output.
+
+## Typical performance
+
+![HR3 and HR5 of ten samples](hr_samples.png)
+
+HR3 and HR5 of the ten mismatch samples at tt, at mid-code and after trim (trim bench, CI run of commit 3366d22).
+
+![Noise contributions](noise_contributions.png)
+
+Contributions to the DSB noise figure at 1 MHz IF at each corner (noise bench, CI run of commit 3366d22). The noise figure is an estimate from `.noise` at frozen switch phases.
+
+![TIA loop gain and phase](tia_loop.png)
+
+Loop gain and phase of the TIA's differential loop, loaded by a quadrature on the extracted core and the output RC (`signoff sim ... tia_loop --corner tt`, 2026-12-20).
+
+![LO phases](lo_phases.png)
+
+The eight LO phases at the switch gates with a 2.8 GHz clock (`signoff sim ... lo_timing --corner tt`, 2026-12-20).
+
+![Quadrature core layout](cherm_core_layout.png)
+
+The quadrature core, 147.6 by 78.1 um, drawn by `layout/cherm_core.tcl` (metal 4 shown).
