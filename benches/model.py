@@ -15,6 +15,7 @@ from benches.session import ROOT, Session, SimulationError, log, resolved, write
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BITS, ORDERS, PATHS, TRIMMED, BlockData, BlockDataError  # noqa: E402
 from model.chain import WantedRun  # noqa: E402
+from model.spectrum import phasor  # noqa: E402
 from model.linearity import amplitude_dbm, cascade_amplitude, iip3_amplitude, odd_coefficients  # noqa: E402
 from model.mixer import quadrature_conversion  # noqa: E402
 from model.statistics import (EARLY_STEP, LATE_STEP, Mismatch, lattice_floor_db, pelgrom_sigma,  # noqa: E402
@@ -79,6 +80,7 @@ CSHORT tinp tinn 1u
 VPP sump tinp dc 0
 VPN sumn tinn dc 0
 IIF tinn tinp dc 0 ac 0
+IIF2 tinn tinp dc 0
 XTIA vdd 0 tinp tinn outp outn vcm ibti cherm_tia
 XRCP outp cmo 0 rppd w=0.5u l=77u b=0
 XRCN outn cmo 0 rppd w=0.5u l=77u b=0
@@ -227,18 +229,29 @@ def measure_transimpedance(session, frequencies=tuple(IF_HZ)):
 
 
 def measure_tia_cubic(session, transimpedance):
-    """Static transfer of the loaded TIA from differential input current to output voltage.
+    """Gain and third-order coefficient of the loaded TIA from two IF tones injected at its inputs.
 
-    The sweep reaches 0.25 V of differential output, the swing of two in-band tones at -33 dBm.
-    Nearer its 0.6 V limit the output clips, and a polynomial over the whole swing reads a3 of
-    the clipping rather than of the small-signal transfer.
+    The tones sit on bins 4 and 6 at 0.12 V of output each, the level of two -33 dBm RF tones, and
+    the product 2 f1 - f2 falls on bin 2. A static sweep would read the TIA at its full DC loop
+    gain and miss most of the distortion at IF. The window opens at 300 ns, after the quad-input
+    network has settled.
     """
-    span = 0.25 / abs(transimpedance)
-    step = span / 30
-    session.run(f"dc iif {-span} {span} {step}", "let vdiff = v(outp) - v(outn)",
-                "wrdata tia_transfer.txt vdiff", "destroy all")
-    drive, response = read_columns(Path("tia_transfer.txt"))
-    return odd_coefficients(drive, response)
+    first, second = 4 * PLAN.bin_hz, 6 * PLAN.bin_hz
+    amplitude = 0.12 / abs(transimpedance)
+    start, length = 300e-9, 2 / PLAN.bin_hz
+    session.run("alter cshort c=1e-18", "alter @vrfp[acmag]=0", "alter @vrfn[acmag]=0",
+                f"alter @iif[sin] = [ 0 {amplitude} {first} 0 0 0 ]",
+                f"alter @iif2[sin] = [ 0 {amplitude} {second} 0 0 0 ]",
+                "set wr_singlescale", "set wr_vecnames", "option method=gear",
+                f"tran 50p {start + length + 10e-9} 0 200p", "let vout = v(outp) - v(outn)",
+                "wrdata tia_two_tone.txt vout", "destroy all")
+    run_time, vectors = read_wrdata(Path("tia_two_tone.txt"), ["vout"])
+    tones = np.sqrt(abs(phasor(run_time, vectors["vout"], first, start, length))
+                    * abs(phasor(run_time, vectors["vout"], second, start, length)))
+    product = abs(phasor(run_time, vectors["vout"], 2 * first - second, start, length))
+    if product == 0:
+        raise SimulationError("TIA two-tone run has no third-order product")
+    return tones / amplitude, 4 / 3 * product / amplitude ** 3
 
 
 def read_columns(path):

@@ -7,7 +7,8 @@ is, the fix that the design carries, and the test or run of this project that co
 DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 was found while
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
 netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners,
-DR25 by the new floor row, and DR26 and DR27 by the chain and benches on the extracted core.
+DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extracted core, and
+DR28 to DR30 by the model bench and the trim register.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +210,27 @@ DR25 by the new floor row, and DR26 and DR27 by the chain and benches on the ext
        the quad switches as the core's devices with an LO gate.
      - ``startup`` and ``noise`` at every corner on the extracted core.
 
+   * - DR28
+     - The model read each path's admittance into the TIA with the LO frozen at the RF tone's own
+       frequency, where the TIA input is no virtual ground, and its conversion gain came out
+       1.1 dB under the transistors at tt.
+     - major
+     - The paths are read into a short across the TIA inputs, which is what the downconverted
+       current sees, and the TIA's transimpedance is read with the short open.
+     - Row ``model_cg`` at every corner.
+   * - DR29
+     - A driver that shifts the trim frame LSB first turns mid-code 10000 into 00001 on every
+       word, and outputs that follow the shift register would move the trim pins while a frame
+       is shifted in.
+     - major
+     - The frame, bit order, load strobe and reset are fixed in the README and the datasheet,
+       and the register updates all twenty outputs together on the strobe.
+     - ``logic`` (every word in both bit orders, strobe inside a frame, reset at every bit) and
+       the planted LSB-first fault.
+   * - DR30
+     - RESET_N is released without a synchroniser, so a release next to an SCLK edge could leave
+       part of the register in reset.
+     - minor
+     - The trim procedure releases RESET_N with SCLK idle, and the flow bounds the reset paths
+       with a maximum delay of half a period.
+     - ``logic`` reset test, ``flow`` timing.

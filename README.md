@@ -21,6 +21,8 @@ The RF input drives six inverter transconductors built from identical fingers at
 
 Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
+The top level `cherm` and every block but the core are schematics, simulated with junction areas and estimated wire loads. The wiring between blocks that no layout covers is estimated in `cells/cherm.sp` as 60 fF on each RF input, across the six transconductors, and 20 fF on each LO line from the buffers to the core, whose own LO wiring is extracted.
+
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
 | quad | LO+ | LO- | quad | LO+ | LO- |
@@ -28,6 +30,24 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 | I early | 315 | 135 | Q early | 45 | 225 |
 | I center | 0 | 180 | Q center | 90 | 270 |
 | I late | 45 | 225 | Q late | 135 | 315 |
+
+## Model
+
+The model in `model/` computes the mixer from block data, as its equations read. Each path k of a quadrature has an admittance y_k(n) from the RF pins to the TIA input at the tone near n fLO, and an LO that is high from its rise to its fall crossing. For a tone near n fLO the quadrature delivers C_n = sum over k of y_k(n) a_-n,k at IF, with a_-n = (exp(j n rise) - exp(j n fall)) / (-j pi n), and the output is C_n times the TIA's transimpedance at the tone's IF bin. HR3 and HR5 are ratios of those outputs, IRR comes from C_1 of I and Q, and the third-harmonic residual r = C_3 conj(u)^3 / |C_1| is the one that the trim bench reads, so the same solver (`model/trim.py`) computes the codes. Noise folding over the odd harmonics (`model/mixer.py`) is used by the noise bench.
+
+The `model` bench takes every parameter from block simulations at its own corner, through the cells of the configuration, so the quadrature core is its extraction:
+
+| block data | how it is measured |
+|---|---|
+| path admittances at fLO, 3 fLO and 5 fLO | one quadrature into the loaded TIA with the LO frozen, read into a short across the TIA inputs, which stands for the virtual ground that the downconverted current sees. Each path is separated by flipping its own quad. |
+| trim slices | the change in admittance and supply current for each bit from mid-code (bit 4 from code 0) |
+| TIA transimpedance | a test current across the TIA inputs with the short open, at the IF bins |
+| LO crossings and edge time | the generator on the chain's clock, loaded by both cores and the LO wire estimates |
+| third-order coefficients | the transconductors' static transfer with their outputs held, and two IF tones into the loaded TIA |
+
+In the same run the bench simulates the chain for 32 LO cycles with the wanted tone alone, whose bin 1 is the same 10.9 MHz, and prints the model's conversion gain against it as `cg_err_db`. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift. The edge sigma comes from the threshold mismatch of the two LO buffer inverters over the edge's slope. Every draw is trimmed as the trim bench trims a sample, on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
+
+`make records` runs the model over the LO range (0.15 to 0.35 GHz) and over temperature with the codes of 27 C held, at tt, ss_hot and ff_cold, into `build/records/`, outside CI.
 
 ## Ports of `cherm`
 
@@ -106,7 +126,7 @@ A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finge
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Magic, KLayout and netgen, Python 3 with numpy and scipy (pytest for the tests), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Magic, KLayout and netgen, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
 Simulate the whole chain at typical and print its figures:
 
@@ -127,7 +147,14 @@ Run the tests (the pytest cases of the model and measurement code, the layout an
 make test
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner. The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+Run the trim register's testbenches, or take it through the OpenROAD flow:
+
+```
+make logic
+make flow
+```
+
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner, and `make bench BENCH=two_tone` the in-band two-tone test of the whole chain. `make records` writes the model's records over the LO range and temperature to `build/records/`, and `make plots PLOTFLAGS='--label "..."'` redraws the datasheet's plots from the runs under `build/` (name the run in the label). The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
 ## Testbenches
 
@@ -145,8 +172,13 @@ make test
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
 | `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only, on the schematic core |
 | `gm_match` | deck | finger current and trim slice errors in fingers over mismatch samples, design use only, on the schematic core |
+| `model` | command | block data of the model, the model's and a 32-cycle chain run's conversion gain and their difference, HR3 after trim over 200 mismatch draws, IIP3 |
+| `two_tone` | deck and post script | IM3 and IIP3 of the whole chain with two 10 mV tones at fLO + 21.9 and 32.8 MHz, design use only |
+| `records` | command | the model over the LO range and temperature, design use only, through `make records` |
+| `logic` | command, no corners | failed checks of the trim register's self-checking testbench, unknown outputs after reset |
+| `flow` | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, routing and antenna violations |
 
-`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path` or `gm_match`, so they run only with `make bench`. Besides the locked rows, the configuration holds rows of its own:
+`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path`, `gm_match`, `two_tone` or `records`, so they run only with `make bench` or their own make targets. Besides the locked rows, the configuration holds rows of its own:
 
 | row | figure | limit | why |
 |---|---|---|---|
@@ -162,7 +194,7 @@ The trim bench runs the chain at mid-code, refers the third-harmonic residual to
 
 ## Trim register
 
-The serial trim register is not built yet. It must follow this frame, so that the driver and the logic agree.
+The serial trim register, `rtl/cherm_trim.sv`, drives the 20 trim pins and RST of `cherm` from a three-wire port. It holds a 20-bit shift register and a 20-bit output register, 41 flip-flops with RST.
 
 | port | direction | function |
 |---|---|---|
@@ -173,7 +205,9 @@ The serial trim register is not built yet. It must follow this frame, so that th
 | TRIM_* | output | the 20 static trim pins of `cherm` |
 | RST | output | divider reset of `cherm` |
 
-A frame is 20 bits, shifted in MSB first in the word order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. The mid-code frame is 0x84210. The trim outputs change only when SLOAD is sampled high, and then all 20 together, so the pins stay static while a frame is shifted in. RST is asserted while RESET_N is low and released at the first SLOAD after reset, which is harmless at any clock phase because only the counter's first stage moves from 0000.
+A frame is 20 bits, shifted in MSB first in the word order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. The mid-code frame is 0x84210. The trim outputs change only when SLOAD is sampled high, and then all 20 together, so the pins stay static while a frame is shifted in. An SCLK edge with SLOAD high loads and does not shift. RST is asserted while RESET_N is low and released at the first SLOAD after reset, which is harmless at any clock phase because only the counter's first stage moves from 0000. RESET_N has no synchroniser, so release it with SCLK idle.
+
+The `logic` bench runs two testbenches in Icarus. The first checks the register against a reference model of the frame after every clock edge: every word value on every word in both bit orders, a strobe after every bit count, 40 back-to-back frames, and reset at every point of a frame and around the strobe (10,140 checks). The second starts from unknown inputs and counts unknown output bits after reset. The `flow` bench takes the register through the PDK's stock OpenROAD flow for ihp-sg13g2 (`flow/`, SCLK at 50 MHz, both corners repaired, fill without decaps) and then times the routed design with OpenSTA at the slow and the fast corner, one at a time, with a 5% derate and the routed parasitics. Both corners take the flow's one parasitic extraction at nominal RC.
 
 ## Files
 
@@ -183,7 +217,8 @@ A frame is 20 bits, shifted in MSB first in the word order I early, I late, Q ea
 | `layout/` | the Magic Tcl script of the quadrature core, the merge of its extracted fingers and the layout plot |
 | `benches/` | ngspice decks and the command benches |
 | `model/` | the behavioural model and measurement code |
+| `rtl/`, `flow/` | the trim register and its OpenROAD flow script and constraints |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `crossings/` | the crossed corners and their run script, outside CI |
-| `doc/` | design review, design failures, crossed corners and plots |
+| `doc/` | datasheet, design review, design failures, crossed corners, the plots and their script (`doc/plots.py` generates every PNG there but the layout plot) |

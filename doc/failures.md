@@ -10,7 +10,7 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gave 21.3 before the quad-input resistors were added.
 
-**Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm. On the quadrature cell with its quad-input resistors the ratio is 16.6 at tt, 11.4 at ss_hot, 13.0 at ss_cold and 17.5 at ff_cold (`gm_path`, 2026-12-20), and 8.0 at the crossed corner ss_hot_bcs, where the PMOS finger keeps only 0.23 V of drain-source voltage. The loss is equal between paths within about 1%, which the trim covers. It is still open, because wider switches load the LO buffers.
+**Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm. On the quadrature cell with its quad-input resistors the ratio is 16.6 at tt, 11.4 at ss_hot, 13.0 at ss_cold and 17.5 at ff_cold (`gm_path`, 2026-12-20), and 8.0 at the crossed corner ss_hot_bcs, where the PMOS finger keeps only 0.23 V of drain-source voltage. The loss is equal between paths within about 1%, which the trim covers. Three further variants of the schematic core were run through `gm_path` at the four corners (2026-12-20). Switches 1.5 times wider read 17.1, 13.0, 14.2 and 17.2 at tt, ss_hot, ss_cold and ff_cold. Inverter devices 0.16 um long read 18.5, 12.6, 13.5 and 20.3 and cost 11% of gm. Both together read 18.6, 14.0, 14.7 and 19.2. None reaches 20 at the slow corners, where the switch overdrive and the finger's drain-source voltage set the limit, and each would load the LO buffers or cost gain. The core keeps its sizes, and the budget stays open with its best figures.
 
 **Conversion gain under 18 dB at a crossed corner.** At ss_hot_bcs (ss, 1.08 V, 85 C, low resistors and capacitors) the chain reads 17.42 dB on I and 17.41 dB on Q (`make crossings`, 2026-12-20). The low reference resistor raises the finger current by 17% over ss_hot, but g_u rises by only 2% while R_F falls by 18%, so the product does not track. The 0.3/2.0 um footer drops 0.169 V there against 0.106 V at tt, which leaves the PMOS finger 0.23 V of drain-source voltage. Degenerating the NMOS with an rppd resistor of the R_F type behind a short footer switch, and a bias reference pair built from finger-type devices, are the proposed fixes. Neither is built yet.
 
@@ -23,6 +23,19 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 **Input pair starved the tail of headroom.** A 40 um input pair ran at gm/Id of 6.6 with 0.68 V of source-gate voltage, which left no room for the tail at ss_cold. The pair is now 160 um wide and the tail has 0.26 V at tt.
 
 **Loop gain at bin 5 short at the slow corners.** With Cc = 1 pF the loop gain at 27.3 MHz was 8.5 dB at ss_hot and ss_cold. Cc is now 0.8 pF with 290 ohm in series to move the right-half-plane zero, and the loop gain is 10.6 dB at the slow corners (`tia_loop`).
+
+**TIA bandwidth and power budgets, five attempts.** The plan gives the loaded OTA 500 MHz of GBW and one TIA 3 mW. The TIA reads 412 and 407 MHz at ss_hot and ss_cold and 3.24 mW at ff_cold, because the constant-gm reference moves its current by a factor of two over the corners and the input pair, near weak inversion, carries that into its gm. Five variants were run through `tia_loop` and `tia_ac` at the four corners, on copies of the cells in a design configuration with the extracted core as the load (2026-12-20):
+
+| variant | GBW ss_hot / ss_cold (MHz) | power ff_cold (mW) | lowest phase margin (deg) | IF response at bin 2, worst (dB) |
+|---|---|---|---|---|
+| as built | 411.6 / 406.5 | 3.24 | 62.6 | -0.063 |
+| 1. Cc 0.65 pF | 501.2 / 497.3 | 3.24 | 61.6 | -0.082 |
+| 2. as 1, output sources 15% smaller | 504.2 / 496.9 | 2.93 | 60.3 | -0.085 |
+| 3. as 2, input pair 240 um | 582.1 / 576.9 | 2.94 | 57.7 | -0.074 |
+| 4. as 2, input pair 200 um | 546.8 / 540.3 | 2.93 | 58.9 | -0.079 |
+| 5. as 2, Cc 0.6 pF | 542.3 / 535.5 | 2.93 | 59.9 | -0.092 |
+
+Variant 4 meets both budgets at the four corners. At the crossed corners (`make crossings` corners in the same design configuration) it loses the `if_droop` row at sf_1v08_hot (-0.106 dB against -0.1), draws 3.05 mW at ff_1v08_hot, and keeps 56.2 degrees at ss_cold_bcs. The smaller Miller capacitor is what costs the IF response, and the smaller output stage would also lower the TIA's own intercept. The TIA is kept as built, and both budgets stay open with their best figures.
 
 **Start-up ramp does not prove the start-up branch.** With its injector removed, the reference core still started on the 100 ns ramp at tt through displacement current in the mirror. The start-up bench therefore also checks that the solved operating point carries more than half of the design current, so a core that never conducts reads as no start.
 
@@ -47,6 +60,8 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 **Clocked device next to the evaluate node.** Swapping the order of the clocked and data devices in the evaluate stack cut the ss_hot rise spread from 5.7 to 1.2 ps, but the node between them then shared charge with the evaluate node, the falling outputs slowed to 72 ps and the fall spread reached 40 ps. The original order was restored.
 
 **Rise-edge spread at ss_hot follows the data arrival.** At ss_hot the rising retiming outputs still spread by 5.7 ps (1.0 ps at tt). The node between the data and clock devices of the evaluate stage charges only after the data input rises, and that is later for phases whose input comes through a slow counter pull-up. Widening the evaluate stack to 6 um made it 6.9 ps. Equal data arrival at every retiming input, or a faster counter, is the remaining fix, and the skew is still open.
+
+**Divider path over its budget at the slow corners.** The worst setup margin at ss_hot and ss_cold belonged to the retiming latch of the 225 degree phase, whose data comes from q1n through an inverter, and the divider path read 270.5 ps against 270 ps (`lo_timing` with its per-node margins printed, in a design configuration, 2026-12-20). Widening that inverter to 3u/8u loaded q1n and made it 271.0 ps. Widening the pull-up of stage 1 from 8 to 10 um gives 266.1 ps at ss_hot and ss_cold with the skew unchanged within 0.03 ps, and it is kept.
 
 **Operating point fails at ss_cold.** Every dynamic node floats in the operating point with the clock low, and at ss_cold gmin and source stepping both failed. The testbenches set `rshunt=1e12`, which ties every node to ground through 1 Tohm and changes no figure at tt or ss_hot.
 
@@ -134,6 +149,20 @@ The output nets (RAWP and RAWN) carry nearly the whole loss, and balance per uni
 5. Padding the center path's output nets with 10.7 fF each, to balance the wiring per unit (a netlist diagnostic), raised HR3 by 0.5 dB but cost 2.3 dB of HR5. It is not taken.
 
 The first drawn core could not have been trimmed. A trim run on its extraction at tt (2026-12-20, stopped after the solve) read a residual of 21.8 dB on I and 22.0 dB on Q and solved the late code to 0 on both, the end of its range.
+
+## Model
+
+**Model gain 1.1 dB under the transistors.** The first model bench read each path's admittance into the loaded TIA with the LO frozen, at the RF tone's own frequency. There the TIA input is no virtual ground, so part of each path's current stayed in the summing node, and the model read 20.60 dB against 21.69 dB from its 32-cycle chain run at tt (`cg_err_db` 1.10 dB, `signoff sim signoff/cherm.toml model --corner tt`, 2026-12-20). In operation the quads carry the downconverted current into the TIA's virtual ground at IF, so the bench now reads the paths into a 1 uF short across the TIA inputs, and opens it for the transimpedance. The error is then 0.21, 0.41, 0.16 and 0.20 dB at tt, ss_hot, ss_cold and ff_cold.
+
+**Cubic fit that dropped its high orders.** The fit of the TIA's static transfer solved for odd powers of a drive in amperes, so the fifth and seventh powers (1e-20 and 1e-28) fell below the solver's rank cut and every order read the same cubic. A pytest case with a microampere drive and a fifth-order bend now guards it, and the fit scales the drive to one. Over the whole 0.6 V swing the transfer clips and the fit's a3 changed sign with the order, so the sweep now stops at 0.25 V of differential output.
+
+**Two-tone check at large tones.** The first two-tone chain run put 25 mV tones on bins 3 and 5 (2026-12-20, 577 CPU-s). Its fifth-order products were within 3 dB of the third-order ones, because the two tones drove the TIA output to 0.6 V, and the lower fifth-order product fell on the lower third-order bin. It read IIP3 of -6.3 and -4.3 dBm on I and Q. The tones were moved to bins 4 and 6 at 10 mV, where the fifth-order products sit 15 to 20 dB under the third.
+
+**Model IIP3 from static transfers.** With 10 mV tones the chain reads IM3 of -67.0 dBc, so IIP3 of +0.4 dBm on I and +0.5 dBm on Q (`two_tone` at tt, 2026-12-20, 557 CPU-s). A model built from the transconductors' and the TIA's static transfers read +6.9 dBm at tt (`model` at the four corners, 2026-12-20), because a DC sweep sees the TIA at its full loop gain of 41.0 dB, against 14.6 dB at 27.3 MHz (`tia_loop` at tt in the CI run of commit 3366d22). A frozen-LO two-tone run of the quadrature into the TIA short (a design script, 2026-12-20) read the same -72 dBc at its third-order bin for tones of 1, 5 and 10 mV, so it was bounded by its own floor, which puts the paths' own intercept above +3 dBm. The TIA's coefficient now comes from two IF tones injected at its inputs on bins 4 and 6, at the output level of the two-tone test, and the model reads +1.8 dBm at tt, 1.4 dB over the chain. The rest is the switching, which no frozen block bench sees.
+
+**Finger sigma from the kit narrower than the transistor run.** The model takes the finger's gm sigma from the kit's PMOS threshold and mobility coefficients on the 0.3/0.13 um input device, with the gm's measured sensitivity to a common shift of the PMOS gates. That gives 3.47% at tt. The ten-sample trim run of the CI run of commit 3366d22 spread its codes by about 0.6 steps on each axis (early 21 to 23, late 10 to 13 over 20 quadratures, nominal early 21 and late 11), where the model's 200 draws at 3.47% spread them by 0.48 and 0.44 steps. Redrawing the model's tt block data of 2026-12-20 with the sigma set by hand (a design script), 5% reproduces the transistor spread (0.57 steps), and 7.95%, the finger current sigma of `gm_match`, spreads them by 0.82. The NMOS threshold, which moves the shared output node, and the header are left out of the model's sigma.
+
+**HR3 after trim over 200 draws under 55 dB.** The model's worst draw reads 53.67 dB at tt (median 59.83 dB), and 54.72 dB with exact trim slices. So the slices' step errors do not hold it under 55 dB, and the transconductor finger was not grown. The solver takes one step on the nominal axes, as the trim bench does, and refines only under 50 dB. On the same block data and draws (the design script above), a solver that searched the nominal lattice of the measured slices read 54.19 dB, and one that knew each draw's real slices 55.92 dB at 3.47%, 56.16 dB at 5% and 54.08 dB at 7.95%. Reaching 55 dB needs both a solver that measures each slice and a finger sigma near 5%.
 
 ## Testbench pitfalls
 
