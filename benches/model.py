@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from benches.session import ROOT, Session, SimulationError, log, resolved, write_deck  # noqa: E402
+from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BITS, ORDERS, PATHS, TRIMMED, BlockData, BlockDataError  # noqa: E402
 from model.chain import WantedRun  # noqa: E402
@@ -500,11 +500,6 @@ def main():
     print(f"iip3_tia_dbm = {amplitude_dbm(tia_amplitude / current_gain):.3f}")
     print(f"iip3_dbm = {amplitude_dbm(total):.3f}")
     print(f"model_cpu_s = {time.process_time() - started + child_cpu():.1f}")
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from benches import model as bench  # noqa: E402
-from benches.session import ROOT, Session, SimulationError, log, write_deck  # noqa: E402
+from benches.session import ROOT, Session, SimulationError, child_cpu, log, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BlockData, BlockDataError  # noqa: E402
 from model.mixer import third_residual  # noqa: E402
@@ -99,7 +99,7 @@ def main():
         write_rows(folder / "temperature.csv", temperatures)
     finally:
         session.close()
-    print(f"records_cpu_s = {time.process_time() - started + bench.child_cpu():.1f}")
+    print(f"records_cpu_s = {time.process_time() - started + child_cpu():.1f}")
 
 
 def write_rows(path, rows):

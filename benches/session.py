@@ -19,6 +19,12 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def child_cpu():
+    """CPU seconds of the simulators that this process has started and waited for."""
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
 def resolved(path):
     """Text of a project deck with its .include paths made absolute."""
     lines = []

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from benches.session import ROOT, Session, SimulationError, log, resolved, write_deck  # noqa: E402
+from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.chain import VECTORS, ChainRun  # noqa: E402
 from model.measure import worst  # noqa: E402
@@ -136,11 +136,6 @@ def main():
     print(f"trim_clipped = {int(clipped)}")
     print(f"chain_runs = {len(runs)}")
     print(f"trim_cpu_s = {time.process_time() - started + child_cpu():.1f}")
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

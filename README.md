@@ -178,7 +178,7 @@ make flow
 | `logic` | command, no corners | failed checks of the trim register's self-checking testbench, unknown outputs after reset |
 | `flow` | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, routing and antenna violations |
 
-`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path`, `gm_match`, `two_tone` or `records`, so they run only with `make bench` or their own make targets. Besides the locked rows, the configuration holds rows of its own:
+`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path`, `gm_match`, `two_tone` or `records`, so they run only with `make bench` or their own make targets. The library of `signoff/cherm.toml` lists the parents `cherm_tia` and `cherm_lo` beside their leaves, because signoff takes a deck's cells from what the deck instantiates, and a trial with only the leaves listed and the parents included stopped with "the deck of bench lo_recovery does not instantiate cherm_lo_inv, cherm_lo_dff". Neither parent has a layout, so no listed parent hides a child's layout. Besides the locked rows, the configuration holds rows of its own:
 
 | row | figure | limit | why |
 |---|---|---|---|

@@ -146,6 +146,10 @@ Loop gain and phase of the TIA's differential loop, loaded by a quadrature on th
 
 The eight LO phases at the switch gates with a 2.8 GHz clock (`signoff sim ... lo_timing --corner tt`, 2026-12-20).
 
+![Gain and rejection over the LO range](lo_range.png)
+
+Conversion gain, and HR3 and HR5 without mismatch, over the LO range from the model at tt, ss_hot and ff_cold (`make records`). The model reads HR3 at mid-code near 51 dB at 0.35 GHz, against 37.3 dB on the transistors, because its frozen-LO block data does not see the paths' interaction through the shared summing node. Read the mid-code curves for their trend over the LO range, and the dotted curves for how far the codes found at 0.35 GHz carry to lower LO frequencies.
+
 ![Quadrature core layout](cherm_core_layout.png)
 
 The quadrature core, 147.6 by 78.1 um, drawn by `layout/cherm_core.tcl` (metal 4 shown).
