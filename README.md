@@ -45,7 +45,7 @@ The `model` bench takes every parameter from block simulations at its own corner
 | LO crossings and edge time | the generator on the chain's clock, loaded by both cores and the LO wire estimates |
 | third-order coefficients | the transconductors' static transfer with their outputs held, and two IF tones into the loaded TIA |
 
-In the same run the bench simulates the chain for 32 LO cycles with the wanted tone alone, whose bin 1 is the same 10.9 MHz, and prints the model's conversion gain against it as `cg_err_db`. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift. The edge sigma comes from the threshold mismatch of the two LO buffer inverters over the edge's slope. Every draw is trimmed as the trim bench trims a sample, on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
+In the same run the bench simulates the chain for 32 LO cycles with the wanted tone alone, whose bin 1 is the same 10.9 MHz, and prints the model's conversion gain against it as `cg_err_db`. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time, which is its phase error. The coupling networks' corners lie far below fLO, so their mismatch moves no path phase that matters and is not drawn. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift. The edge sigma comes from the threshold mismatch of the two LO buffer inverters over the edge's slope. Every draw is trimmed as the trim bench trims a sample, on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
 
 `make records` runs the model over the LO range (0.15 to 0.35 GHz) and over temperature with the codes of 27 C held, at tt, ss_hot and ff_cold, into `build/records/`, outside CI.
 
@@ -62,42 +62,52 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 3366d22 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. The run ended SIGNOFF OPEN on `signoff/cherm.toml` (18 of 27 spec items passed, and every failing item is a part that is not built yet and is on the pending list) and SIGNOFF PASS on `signoff/cherm_core.toml`, and `make test` took 3055 s of wall time on eight cores. No figure comes from the model yet, because the model bench is not built.
+The figures below come from the CI run on a clean clone of commit 5006955 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 2827 s of wall time on eight cores. What is still open is a budget of the plan or a finding of the crossed corners, listed in `signoff/pending`, which CI prints after the verdicts.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
 | cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
-| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.0 (+62.0) | 69.9 (+39.9) | 70.8 (+40.8) | 89.4 (+59.4) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.2 (+62.2) | 70.3 (+40.3) | 70.7 (+40.7) | 88.1 (+58.1) |
 | power (mW) | 30 or less | extracted core | 15.8 (+14.2) | | | |
 | nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 8.93 (+4.07) | 10.96 (+2.04) | 9.56 (+3.44) | 7.94 (+5.06) |
 | tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 67.0 (+12.0) | 71.9 (+16.9) | 62.6 (+7.6) | 66.0 (+11.0) |
 | cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 73.1 (+18.1) | 75.6 (+20.6) | 69.5 (+14.5) | 72.0 (+17.0) |
 | startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.37 (+0.63) | 1.42 (+0.58) | 1.53 (+0.47) | 1.20 (+0.80) |
+| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.21 (+0.49) | 0.41 (+0.29) | 0.16 (+0.54) | 0.20 (+0.50) |
+| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +1.81 (+6.81) | -2.17 (+2.83) | +2.55 (+7.55) | +3.50 (+8.50) |
 | lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
 | lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
 | if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.039 (+0.061) | -0.037 (+0.063) | -0.063 (+0.037) | +0.006 (+0.106) |
-| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.5 (+24.5) | 88.5 (+13.5) | 89.6 (+14.6) | 100.9 (+25.9) |
+| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.5 (+24.5) | 91.6 (+16.6) | 89.6 (+14.6) | 100.2 (+25.2) |
 | cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.54 (+2.54) | 22.87 (+1.13) |
-| model_cg, model against transistors (dB) | 0.7 or less | model | not built | | | |
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
 | hr3_pre, HR3 at mid-code (dB) | 30 or more | 35.73 (sample 3) | 35.73 to 36.94 | 5.73 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.82 (sample 9) | 45.82 to 54.19 | 15.82 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 55.97 (sample 1) | 55.97 to 63.55 | 10.97 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.46 | 9.89 |
-| irr_post, IRR after trim (dB) | 30 or more | 42.52 (sample 3) | 42.52 to 55.98 | 12.52 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.79 (sample 9) | 45.79 to 53.84 | 15.79 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 56.02 (sample 1) | 56.02 to 62.65 | 11.02 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.40 | 9.89 |
+| irr_post, IRR after trim (dB) | 30 or more | 42.52 (sample 3) | 42.52 to 57.55 | 12.52 |
 
 The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 21 and 23 on the early paths and between 10 and 13 on the late paths, about four steps either side of mid-code (16), because the nominal extracted chain reads HR3 of 37.3 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.12 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
-The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.3, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.2, 59.7, 56.8 and 46.8 dB, on the extracted core.
+The model's stretch row for HR3 after trim over 200 draws reads 53.67 dB at tt, against 55 dB, with a median of 59.83 dB, 54.72 dB with exact slices, HR5 and IRR after trim of 46.24 and 40.19 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation.
 
-In the same run one chain transient took 684 CPU-seconds at tt (601 to 780 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 76 to 79% of its time on the extracted core, so neither a longer maximum step nor the solver is a lever. The longest bench is the trim, at 966 to 1031 CPU-seconds a sample. `signoff/cherm.toml` took 43 minutes of wall time and `signoff/cherm_core.toml` 8 minutes (its bench took 327 to 446 CPU-seconds a corner).
+| planted fault | file | caught by |
+|---|---|---|
+| TIA feedback capacitors drawn a tenth as wide | `tests/faults/tia_feedback_cap.patch` | tia_pm |
+| TIA feedback resistors drawn ten times as long, which moves the model's transimpedance | `tests/faults/tia_feedback_resistor.patch` | if_droop |
+| trim register shifting LSB first | `tests/faults/trim_lsb_first.patch` | logic_bench |
+| finger counts of two trim slices swapped in the layout script | `tests/faults/swapped_trim_fingers.patch` | LVS of the drawn core |
 
-Every row that is not met yet, every part that is not built yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdict.
+The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.3, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.2, 59.8, 56.8 and 46.8 dB, on the extracted core.
+
+In the same run one chain transient took 527 CPU-seconds at tt (456 to 631 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 79% of its time on the extracted core. The longest bench is the trim, at 972 to 1086 CPU-seconds a sample, and the model bench takes 324 to 418 CPU-seconds a corner. The simulations of the run add up to about 17,600 CPU-seconds (trim and model 11,750, the decks 4190, the core bench 1360, noise and the flow about 270), so a two-core machine would need about two and a half hours. `signoff/cherm.toml` took 40 minutes of wall time and `signoff/cherm_core.toml` 7 minutes.
+
+Every row that is not met yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdicts.
 
 ## Design records
 
@@ -121,6 +131,8 @@ The trim was also held over temperature on the extracted core of commit 3366d22 
 | 85 C, codes held | 62.6 | 45.4 | 94.2 |
 
 On the schematic core of commit f537807 the same bench read 59.2, 59.8 and 57.7 dB of HR3 at -20, 27 and 85 C, with codes early 20 and late 13.
+
+The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm. The model records (`make records` on commit e70f87b, 2026-12-20, 707 to 754 CPU-s a corner) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 59.0, 60.7 and 61.2 dB at -20, 27 and 85 C. The model's mid-code HR3 is near 51 dB there, not the transistors' 37.3 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
 
 A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
 

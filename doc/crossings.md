@@ -71,7 +71,7 @@ The rows are `lo_recovery` (at most 5 clocks, worst over every invalid start sta
 
 Every crossing needs the full 5 clocks, from the start states 1101 and 1001. The divider path stays within 270 ps everywhere, and the duty cycle stays between 48.7 and 49.4%. Phase skew exceeds the 1 ps budget at sf_1v08_hot, sf_1v08_cold and fs_1v08_cold (up to 1.36 ps), against the 4.6 and 5.8 ps already open at ss_hot and ss_cold. The skew rose by up to 0.2 ps against the schematic core, whose LO lines carried 20 fF estimates, and the budget stays on the pending list.
 
-The pull-up of the counter's stage 1 was later widened from 8 to 10 um for the divider path at ss_hot and ss_cold (266.1 ps there, against 270.5 ps before). `lo_timing` and `lo_recovery` were run again at these seven crossings and at the three passive ones on the new cell (`signoff sim crossings/cherm_crossings.toml`, 2026-12-20). Every figure in the table above is unchanged to its last digit, the phase skew within 0.01 ps, and the longest divider path of all ten crossings is 266.2 ps at ss_cold_bcs.
+The pull-up of the counter's stage 1 was later widened from 8 to 10 um for the divider path at ss_hot and ss_cold (266.1 ps there, against 270.5 ps before). `lo_timing` and `lo_recovery` were run again at these seven crossings and at the three passive ones on the new cell (`signoff sim crossings/cherm_crossings.toml`, 2026-12-20). Recovery and sequence are unchanged, the divider paths in the table moved by at most 0.5 ps and the phase skew by at most 0.012 ps (1.348 ps at sf_1v08_cold), and the longest divider path of all ten crossings is 266.2 ps at ss_cold_bcs.
 
 ### TIA
 

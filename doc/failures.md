@@ -6,7 +6,7 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Transconductance 40% over target with a small-drop footer.** With the NMOS gate fully driven and a footer of 12 mV drop, a unit slice gave 0.40 mS per side at 350 MHz against 0.29 mS (`gm_path` at tt). The PMOS finger (0.3/0.13 um at 5 uA) sits near gm/I = 8.3 in the PSP model, not 5, so it alone gives 0.20 mS per unit. The footers were split per side and lengthened to 0.3/2.0 um per finger, so their on-resistance (about 0.1 V drop) degenerates the NMOS to about a third of its gm. A unit gave 0.297 mS at tt and 0.289 mS at ss_cold with an ideal 40 uA replica, and gives 0.306 mS at tt on the real bias (`gm_path`, 2026-12-20). A capacitive divider at the NMOS gate was rejected, because the 200 kohm self-bias resistor's noise then reaches the order of the source noise at 150 MHz.
 
-**Finger current sigma near 8%, not 5%.** The same gm/I of 8.3 puts the finger current sigma well above the 5% that the trim step budget assumes. A 30-sample run of one quadrature core at tt (`gm_match`, seeds 1 to 30, 2026-12-20) measured 7.95% for a single PMOS finger against the mean fixed finger, and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The kit draws its length and width mismatch once per instance, whatever `ng` is, which inflates the error of the large slices. The finger width and length stay parameters of the layout script until the model's 200-draw run decides whether the finger must grow.
+**Finger current sigma near 8%, not 5%.** The same gm/I of 8.3 puts the finger current sigma well above the 5% that the trim step budget assumes. A 30-sample run of one quadrature core at tt (`gm_match`, seeds 1 to 30, 2026-12-20) measured 7.95% for a single PMOS finger against the mean fixed finger, and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The kit draws its length and width mismatch once per instance, whatever `ng` is, which inflates the error of the large slices. The finger width and length are parameters of the layout script. The model's 200-draw run found that a larger finger alone would not lift its worst draw to 55 dB (Model, below), so the finger keeps its size.
 
 **Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gave 21.3 before the quad-input resistors were added.
 
