@@ -6,13 +6,15 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Transconductance 40% over target with a small-drop footer.** With the NMOS gate fully driven and a footer of 12 mV drop, a unit slice gave 0.40 mS per side at 350 MHz against 0.29 mS (`gm_path` at tt). The PMOS finger (0.3/0.13 um at 5 uA) sits near gm/I = 8.3 in the PSP model, not 5, so it alone gives 0.20 mS per unit. The footers were split per side and lengthened to 0.3/2.0 um per finger, so their on-resistance (about 0.1 V drop) degenerates the NMOS to about a third of its gm. A unit gave 0.297 mS at tt and 0.289 mS at ss_cold with an ideal 40 uA replica, and gives 0.306 mS at tt on the real bias (`gm_path`, 2026-12-20). A capacitive divider at the NMOS gate was rejected, because the 200 kohm self-bias resistor's noise then reaches the order of the source noise at 150 MHz.
 
-**Finger current sigma near 8%, not 5%.** The same gm/I of 8.3 puts the finger current sigma well above the 5% that the trim step budget assumes. A 30-sample run of one quadrature core at tt (`gm_match`, seeds 1 to 30, 2026-12-20) measured 7.95% for a single PMOS finger against the mean fixed finger, and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The kit draws its length and width mismatch once per instance, whatever `ng` is, which inflates the error of the large slices. The finger width and length are parameters of the layout script. The model's 200-draw run found that a larger finger alone would not lift its worst draw to 55 dB (Model, below), so the finger keeps its size.
+**Finger current sigma near 8%, not 5%.** The same gm/I of 8.3 puts the finger current sigma well above the 5% that the trim step budget assumes. A 30-sample run of one quadrature core at tt (`gm_match`, seeds 1 to 30, 2026-12-20) measured 7.95% for a single PMOS finger against the mean fixed finger, and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The kit draws its length and width mismatch once per instance, whatever `ng` is, which inflates the error of the large slices. The finger width and length are parameters of the layout script. The model's 200-draw run found that a larger finger alone would not lift its worst draw to 55 dB (Model, below), so the finger keeps its size. Three larger fingers were run through `gm_match` (30 samples at tt, the sigma taken over the four single fingers of each sample) and `gm_path` at tt and ss_hot, on copies of the schematic core with the bias replica scaled alike (2026-12-20). A PMOS 0.45 um wide read 7.36%. A PMOS 0.2 um long read 5.45% but lost 12% of gm. Both together read 5.07%, lost 3% of gm at tt and 3.6% at ss_hot, raised the input capacitance from 542 to 734 fF and lowered the output resistance ratio at ss_hot from 11.4 to 10.6. None reaches 5%, a larger finger would cost more gain where the crossed corner ss_hot_bcs already misses 18 dB, and each needs the core redrawn, so the finger keeps its size.
 
 **Output resistance ratio under 20 with 0.35 pF per unit.** The first output coupling capacitors met the 10% rule at 150 MHz but left 76 ohm of reactance at 350 MHz, and the ratio of path output resistance to load was 18.3 (`gm_path` at tt). The coupling is now 0.5 pF per unit, which gave 21.3 before the quad-input resistors were added.
 
 **Output resistance ratio near 12 at the slow corners.** At ss_hot and ss_cold the quad switches see about 0.15 V of overdrive, so the load seen by the center path rises to about 160 ohm. On the quadrature cell with its quad-input resistors the ratio is 16.6 at tt, 11.4 at ss_hot, 13.0 at ss_cold and 17.5 at ff_cold (`gm_path`, 2026-12-20), and 8.0 at the crossed corner ss_hot_bcs, where the PMOS finger keeps only 0.23 V of drain-source voltage. The loss is equal between paths within about 1%, which the trim covers. Three further variants of the schematic core were run through `gm_path` at the four corners (2026-12-20). Switches 1.5 times wider read 17.1, 13.0, 14.2 and 17.2 at tt, ss_hot, ss_cold and ff_cold. Inverter devices 0.16 um long read 18.5, 12.6, 13.5 and 20.3 and cost 11% of gm. Both together read 18.6, 14.0, 14.7 and 19.2. None reaches 20 at the slow corners, where the switch overdrive and the finger's drain-source voltage set the limit, and each would load the LO buffers or cost gain. The core keeps its sizes, and the budget stays open with its best figures.
 
 **Conversion gain under 18 dB at a crossed corner.** At ss_hot_bcs (ss, 1.08 V, 85 C, low resistors and capacitors) the chain reads 17.42 dB on I and 17.41 dB on Q (`make crossings`, 2026-12-20). The low reference resistor raises the finger current by 17% over ss_hot, but g_u rises by only 2% while R_F falls by 18%, so the product does not track. The 0.3/2.0 um footer drops 0.169 V there against 0.106 V at tt, which leaves the PMOS finger 0.23 V of drain-source voltage. Degenerating the NMOS with an rppd resistor of the R_F type behind a short footer switch, and a bias reference pair built from finger-type devices, are the proposed fixes. Neither is built yet.
+
+Three simpler variants of the schematic core were run through `gm_path` at tt, ss_hot, ss_hot_bcs and ff_cold_wcs (2026-12-20), and their gain read as the chain's on the extracted core shifted by the change of g_u. Footers 1.5 um long raise g_u by 11.8% at ss_hot_bcs and 5.7% at ff_cold_wcs, which would put CG at 18.63 and 24.21 dB, a span of 5.58 dB that fits the 6 dB window only with R_F about 4% lower. Headers 1.5 times wider, with the bias replica's header alike, moved g_u by under 1%. Both together read as the footers alone. The shorter footer with a 4% lower R_F is the smallest candidate, and it needs the core redrawn and every row run again, so it is not built in this version.
 
 ## Bias and TIA
 
