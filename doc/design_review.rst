@@ -173,8 +173,8 @@ DR28 to DR30 by the model bench and the trim register.
        PMOS keeps 0.23 V of drain-source voltage.
      - major
      - None yet. NMOS degeneration by an rppd resistor of the R_F type and a reference pair of
-       finger-type devices are proposed, and 1.5 um footers with R_F 4% lower fit the window by
-       ``gm_path`` estimate. Each changes the drawn core.
+       finger-type devices are proposed. Footers 1.5 um long with R_F 4% lower met the gain at every
+       corner on the extraction but lost ``if_droop`` at sf_1v08_hot, so they were not taken.
      - ``make crossings`` and Crossed corners, and the row ``crossing_cg_ss_hot_bcs`` in
        ``signoff/pending``.
    * - DR24

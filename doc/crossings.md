@@ -124,6 +124,6 @@ The product g_u·R_F sets the gain, and the bias is meant to make it track the r
 
 ## Open cases and proposed fixes
 
-**Conversion gain under 18 dB at ss_hot_bcs.** On the extracted core CG reads 17.66 dB on I and 17.65 dB on Q against 18 dB, and 23.73 dB at ff_cold_wcs leaves 0.27 dB below 24 dB. At ss_hot_bcs the finger current rises with the low reference resistor, but the PMOS finger has only 0.23 V of drain-source voltage (0.28 V at ss_hot), so its gm does not follow. In a trial operating point beside `gm_path` (2026-12-20 04:49 UTC), the 0.3/2.0 µm NMOS footer drops 0.169 V at ss_hot_bcs against 0.106 V at tt, because its on-resistance grows with the low supply and the slow NMOS. With the supply 0.12 V lower and 0.04 V more NMOS gate-source voltage, that leaves the PMOS 0.23 V against 0.46 V at tt. Two changes are proposed. First, degenerate the NMOS with an rppd resistor of the R_F type behind a short footer switch, so the drop stays near I·R and the NMOS share of g_u follows 1/R like R_F. Second, build the beta multiplier's reference pair from finger-type PMOS at L = 0.13 µm with its header, so that the loop sets the finger's own gm against the reference resistor. Both must be checked with `gm_path` and the chain at ss_hot_bcs and ff_cold_wcs. A simpler candidate came out of three `gm_path` variants of the schematic core (2026-12-20, Design failures): footers 1.5 um long lift g_u by 11.8% at ss_hot_bcs and 5.7% at ff_cold_wcs, which would leave a 5.58 dB span that fits the window with R_F about 4% lower. It changes the drawn core too and is not built.
+**Conversion gain under 18 dB at ss_hot_bcs.** On the extracted core CG reads 17.66 dB on I and 17.65 dB on Q against 18 dB, and 23.73 dB at ff_cold_wcs leaves 0.27 dB below 24 dB. At ss_hot_bcs the finger current rises with the low reference resistor, but the PMOS finger has only 0.23 V of drain-source voltage (0.28 V at ss_hot), so its gm does not follow. In a trial operating point beside `gm_path` (2026-12-20 04:49 UTC), the 0.3/2.0 µm NMOS footer drops 0.169 V at ss_hot_bcs against 0.106 V at tt, because its on-resistance grows with the low supply and the slow NMOS. With the supply 0.12 V lower and 0.04 V more NMOS gate-source voltage, that leaves the PMOS 0.23 V against 0.46 V at tt. Two changes are proposed. First, degenerate the NMOS with an rppd resistor of the R_F type behind a short footer switch, so the drop stays near I·R and the NMOS share of g_u follows 1/R like R_F. Second, build the beta multiplier's reference pair from finger-type PMOS at L = 0.13 µm with its header, so that the loop sets the finger's own gm against the reference resistor. Both must be checked with `gm_path` and the chain at ss_hot_bcs and ff_cold_wcs. A simpler candidate, footers 1.5 um long with R_F 4% lower, was drawn and run on its extraction (2026-12-20, Design failures): the chain read 18.49 dB at ss_hot_bcs and 23.87 dB at ff_cold_wcs, but the loaded TIA then lost `if_droop` at sf_1v08_hot (-0.120 dB), so it was not taken.
 
 **IF response at sf_1v08_hot.** The loaded TIA lost 0.112 dB at bin 2 against the `if_droop` limit of 0.1 dB, while the quad-input resistors were 35 and 50 kohm. With 71 and 100 kohm, returned to the TIA's own common mode, it loses 0.070 dB, and the row is met (see TIA above).

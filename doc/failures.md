@@ -14,7 +14,7 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 **Conversion gain under 18 dB at a crossed corner.** At ss_hot_bcs (ss, 1.08 V, 85 C, low resistors and capacitors) the chain reads 17.42 dB on I and 17.41 dB on Q (`make crossings`, 2026-12-20). The low reference resistor raises the finger current by 17% over ss_hot, but g_u rises by only 2% while R_F falls by 18%, so the product does not track. The 0.3/2.0 um footer drops 0.169 V there against 0.106 V at tt, which leaves the PMOS finger 0.23 V of drain-source voltage. Degenerating the NMOS with an rppd resistor of the R_F type behind a short footer switch, and a bias reference pair built from finger-type devices, are the proposed fixes. Neither is built yet.
 
-Three simpler variants of the schematic core were run through `gm_path` at tt, ss_hot, ss_hot_bcs and ff_cold_wcs (2026-12-20), and their gain read as the chain's on the extracted core shifted by the change of g_u. Footers 1.5 um long raise g_u by 11.8% at ss_hot_bcs and 5.7% at ff_cold_wcs, which would put CG at 18.63 and 24.21 dB, a span of 5.58 dB that fits the 6 dB window only with R_F about 4% lower. Headers 1.5 times wider, with the bias replica's header alike, moved g_u by under 1%. Both together read as the footers alone. The shorter footer with a 4% lower R_F is the smallest candidate, and it needs the core redrawn and every row run again, so it is not built in this version.
+Three simpler variants of the schematic core were run through `gm_path` at tt, ss_hot, ss_hot_bcs and ff_cold_wcs (2026-12-20), and their gain read as the chain's on the extracted core shifted by the change of g_u. Footers 1.5 um long raise g_u by 11.8% at ss_hot_bcs and 5.7% at ff_cold_wcs, which would put CG at 18.63 and 24.21 dB, a span of 5.58 dB that fits the 6 dB window only with R_F about 4% lower. Headers 1.5 times wider, with the bias replica's header alike, moved g_u by under 1%. Both together read as the footers alone. The shorter footer with a 4% lower R_F was then drawn (the layout script's footer length set to 1.5 um, DRC clean and LVS matched, 1.88 pF of wiring) and run on its extraction in a scratch clone (2026-12-20). The chain read CG of 21.93, 20.14, 20.68 and 23.04 dB at tt, ss_hot, ss_cold and ff_cold, 18.49 dB at ss_hot_bcs and 23.87 dB at ff_cold_wcs, so the gain fit every corner, and HR3 at mid-code rose by about 0.2 dB. But the quads' new source impedance cost the loaded TIA its IF flatness: `if_droop` read -0.120 dB at the crossed corner sf_1v08_hot against -0.1 (-0.126 dB with the footer alone and R_F as built) and -0.065 dB at ss_hot. The change was not taken, because it trades one crossed-corner miss for another.
 
 ## Bias and TIA
 
