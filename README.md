@@ -62,7 +62,7 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 5006955 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 2827 s of wall time on eight cores. What is still open is a budget of the plan or a finding of the crossed corners, listed in `signoff/pending`, which CI prints after the verdicts.
+The figures below come from the CI run on a clean clone of commit 5006955 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 2827 s of wall time on eight cores. What is still open is a budget of the plan, a finding of the crossed corners or the unmet stretch row, listed in `signoff/pending`, which CI prints after the verdicts. The commits after 5006955 change only documents, plots and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
