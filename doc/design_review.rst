@@ -8,7 +8,7 @@ DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 w
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
 netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners,
 DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extracted core, and
-DR28 to DR30 by the model bench and the trim register.
+DR28 and DR29 by the model bench and the trim register.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,8 @@ DR28 to DR30 by the model bench and the trim register.
        disagree and the 200-draw worst case falls near 51 dB.
      - minor
      - The PMOS that sets each finger's current is 0.3 um wide at gm/I near 5.
-     - The 200-draw model bench is not built yet and is listed in ``signoff/pending``.
+     - ``model`` prints the 200-draw worst case with and without step errors and the finger sigma
+       that it used. The stretch row is unmet and listed in ``signoff/pending``.
    * - DR10
      - With Q clocked after I, the wanted tone leaves I + jQ at the negative bin, so reading the
        larger side hides a swapped phase.
@@ -105,7 +106,8 @@ DR28 to DR30 by the model bench and the trim register.
      - Port table and 20-bit frame given in the README (MSB first, words I early, I late, Q early,
        Q late), all outputs updated together on the load strobe, reset values and divider reset
        stated.
-     - Not built yet. The logic and its bench are listed in ``signoff/pending``.
+     - ``logic`` (every word in both bit orders, a strobe inside a frame, reset at every bit) and
+       the planted LSB-first fault.
    * - DR14
      - Bins 2, 3 and 5 sum pairwise onto each other (2 + 3 = 5, 5 - 2 = 3, 5 - 3 = 2), so every
        second-order product of two tones lands on the third tone's bin.
@@ -220,15 +222,6 @@ DR28 to DR30 by the model bench and the trim register.
        current sees, and the TIA's transimpedance is read with the short open.
      - Row ``model_cg`` at every corner.
    * - DR29
-     - A driver that shifts the trim frame LSB first turns mid-code 10000 into 00001 on every
-       word, and outputs that follow the shift register would move the trim pins while a frame
-       is shifted in.
-     - major
-     - The frame, bit order, load strobe and reset are fixed in the README and the datasheet,
-       and the register updates all twenty outputs together on the strobe.
-     - ``logic`` (every word in both bit orders, strobe inside a frame, reset at every bit) and
-       the planted LSB-first fault.
-   * - DR30
      - RESET_N is released without a synchroniser, so a release next to an SCLK edge could leave
        part of the register in reset.
      - minor
