@@ -2,6 +2,7 @@
 .subckt cherm_quadrature VDD VSS RFP RFN VBP CMO LOP_E LON_E LOP_C LON_C LOP_L LON_L
 + TE4 TE3 TE2 TE1 TE0 TL4 TL3 TL2 TL1 TL0 SUMP SUMN
 
+* drawn core, every transistor of the three paths and their quads
 XCORE VDD VSS
 + gpp_e gnp_e gpn_e gnn_e gpp_c gnp_c gpn_c gnn_c gpp_l gnp_l gpn_l gnn_l
 + rawp_e rawn_e rawp_c rawn_c rawp_l rawn_l

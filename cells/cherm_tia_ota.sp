@@ -15,13 +15,13 @@ XM1N firstn INN tail VDD sg13_lv_pmos w=160u l=0.5u ng=32
 XM3P firstp cmc VSS VSS sg13_lv_nmos w=12.4u l=0.26u ng=4
 XM3N firstn cmc VSS VSS sg13_lv_nmos w=12.4u l=0.26u ng=4
 
-* output drivers, about 0.7 mA at 0.57 V of gate for a high second pole
+* output drivers, about 0.6 mA, wide for a high second pole
 XM5P OUTP firstp VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
 XM5N OUTN firstn VSS VSS sg13_lv_nmos w=60u l=0.13u ng=30
 
-* output sources, 0.7 mA each
-XM6P OUTP IB VDD VDD sg13_lv_pmos w=128u l=0.26u ng=64
-XM6N OUTN IB VDD VDD sg13_lv_pmos w=128u l=0.26u ng=64
+* output sources, 0.6 mA each, which holds one TIA under 3 mW at ff_cold
+XM6P OUTP IB VDD VDD sg13_lv_pmos w=108.8u l=0.26u ng=54
+XM6N OUTN IB VDD VDD sg13_lv_pmos w=108.8u l=0.26u ng=54
 
 * Miller capacitors, 0.8 pF for about 650 MHz of gm1/Cc
 XCCP firstp zerop cap_cmim w=23u l=23u

@@ -37,7 +37,9 @@ Three simpler variants of the schematic core were run through `gm_path` at tt, s
 | 4. as 2, input pair 200 um | 546.8 / 540.3 | 2.93 | 58.9 | -0.079 |
 | 5. as 2, Cc 0.6 pF | 542.3 / 535.5 | 2.93 | 59.9 | -0.092 |
 
-Variant 4 meets both budgets at the four corners. At the crossed corners (`make crossings` corners in the same design configuration) it loses the `if_droop` row at sf_1v08_hot (-0.106 dB against -0.1), draws 3.05 mW at ff_1v08_hot, and keeps 56.2 degrees at ss_cold_bcs. The smaller Miller capacitor is what costs the IF response, and the smaller output stage would also lower the TIA's own intercept. The TIA is kept as built, and both budgets stay open with their best figures.
+Variant 4 meets both budgets at the four corners. At the crossed corners (`make crossings` corners in the same design configuration) it loses the `if_droop` row at sf_1v08_hot (-0.106 dB against -0.1), draws 3.05 mW at ff_1v08_hot, and keeps 56.2 degrees at ss_cold_bcs. The smaller Miller capacitor is what costs the IF response.
+
+A sixth variant, the output sources 15% smaller with the Miller capacitor as built, draws 2.93 mW at ff_cold, keeps every row at the four corners and the ten crossed corners (lowest margin 59.1 degrees at ss_cold_bcs, IF response -0.065 dB at worst), and draws 3.04 mW at the crossed corner ff_1v08_hot. It is taken, so the power budget is met at the four corners. Its GBW is unchanged (414 and 406 MHz at ss_hot and ss_cold), and that budget stays open.
 
 **Start-up ramp does not prove the start-up branch.** With its injector removed, the reference core still started on the 100 ns ramp at tt through displacement current in the mirror. The start-up bench therefore also checks that the solved operating point carries more than half of the design current, so a core that never conducts reads as no start.
 
@@ -181,6 +183,8 @@ The first drawn core could not have been trimmed. A trim run on its extraction a
 **Start-up bench read operating-point values after the transient.** The start-up deck used `$&vbp_op` after `tran` and ngspice answered "no such variable", because `tran` makes a new current plot and the vectors of the `op` plot are out of reach. The values are carried across in control variables with `set`, as the reference current already was.
 
 **Noise-gain probe not placed in the TIA.** The noise bench copies `cherm_tia` with zero-volt probes in series with the OTA inputs by a regular expression, and stopped with "cannot place the noise gain probe". A word boundary never holds before the dot of `.subckt` at the start of a line, and the pattern lacked the multi-line flag. It is anchored with `^` now, and the bench's own count check still fails when the copy does not apply.
+
+**Leaf cells alone in the library.** A trial of `signoff/cherm.toml` with only the leaf cells listed and the TIA and LO parents given as `[spice] include` files stopped with "the deck of bench lo_recovery does not instantiate cherm_lo_inv, cherm_lo_dff" (`signoff sim`, 2026-12-20), because signoff takes a deck's cells from what the deck instantiates. The parents stay listed, and neither has a layout to hide.
 
 **Vectors lost between analyses.** In `gm_path` the supply level and the per-path results were kept in vectors, which vanish once the next `ac` makes a new plot, so every later `alter` failed and the first input capacitance read 1481 fF with every quad off. They are kept in control variables (`set`) and lists now, and the input capacitance is read with every LO+ high (542 fF).
 
