@@ -90,7 +90,7 @@ The pull-up of the counter's stage 1 was later widened from 8 to 10 um for the d
 
 The limits are 55 degrees or more for both margins (`tia_pm`, `cmfb_pm`) and -0.1 dB or more at bin 2 (`if_droop`). The loop gain at bin 5 and the GBW have budgets of 10 dB and 500 MHz. The lowest margin, 60.3 degrees, sits at ss_cold_bcs. sf_1v08_hot is the tightest case for bandwidth, with 11.0 dB of loop gain at bin 5 and 488 MHz of GBW.
 
-The TIA's output sources were later made 15% smaller for the power budget. `tia_loop` and `tia_ac` were run again at the ten crossings on that cell (a design configuration with the extracted core as the load, 2026-12-20). Every row is met: the lowest margin is 59.1 degrees at ss_cold_bcs, the IF response at bin 2 is -0.063 dB at worst (sf_1v08_cold, -0.038 dB at sf_1v08_hot), the GBW moved by under 10 MHz, and one TIA draws 3.04 mW at ff_1v08_hot, the only crossing over 3 mW.
+The TIA's output sources were later made 15% smaller for the power budget. `tia_loop` and `tia_ac` were run again at the ten crossings on that cell (a design configuration with the extracted core as the load, 2026-12-20). Every row is met: the lowest margin is 59.1 degrees at ss_cold_bcs, the IF response at bin 2 is -0.063 dB at worst (sf_1v08_cold, -0.038 dB at sf_1v08_hot), the GBW moved by at most 11 MHz, and one TIA draws 3.04 mW at ff_1v08_hot, the only crossing over 3 mW.
 
 An earlier run (2026-12-20 05:01 UTC, schematic core, quad inputs held at VCM by 35 and 50 kohm) missed `if_droop` at sf_1v08_hot with -0.112 dB, because those resistors loaded each TIA input with 14.6 kohm. They were raised to 71 and 100 kohm, which read -0.088 dB there, and returning them to the TIA's own common mode left -0.070 dB in the run above.
 
