@@ -62,39 +62,39 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 5006955 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 2827 s of wall time on eight cores. What is still open is a budget of the plan, a finding of the crossed corners or the unmet stretch row, listed in `signoff/pending`, which CI prints after the verdicts. The commits after 5006955 change only documents, plots and the text of `signoff/pending`.
+The figures below come from the CI run on a clean clone of commit 451c695 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 3011 s of wall time on eight cores. What is still open is a budget of the plan, a finding of the crossed corners, the unmet stretch row or the top level's wire estimates, listed in `signoff/pending`, which CI prints after the verdicts. The commits after 451c695 change only documents, plots and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.53 (+2.53) | 22.87 (+1.13) |
-| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.2 (+62.2) | 70.3 (+40.3) | 70.7 (+40.7) | 88.1 (+58.1) |
-| power (mW) | 30 or less | extracted core | 15.8 (+14.2) | | | |
-| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 8.93 (+4.07) | 10.96 (+2.04) | 9.56 (+3.44) | 7.94 (+5.06) |
-| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 67.0 (+12.0) | 71.9 (+16.9) | 62.6 (+7.6) | 66.0 (+11.0) |
-| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 73.1 (+18.1) | 75.6 (+20.6) | 69.5 (+14.5) | 72.0 (+17.0) |
-| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.37 (+0.63) | 1.42 (+0.58) | 1.53 (+0.47) | 1.20 (+0.80) |
-| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.21 (+0.49) | 0.41 (+0.29) | 0.16 (+0.54) | 0.20 (+0.50) |
-| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +1.81 (+6.81) | -2.17 (+2.83) | +2.55 (+7.55) | +3.50 (+8.50) |
+| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.68 (+2.32) | 19.66 (+1.66) | 20.53 (+2.53) | 22.86 (+1.14) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.68 (+2.32) | 19.66 (+1.66) | 20.52 (+2.52) | 22.86 (+1.14) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.7 (+62.7) | 70.3 (+40.3) | 70.7 (+40.7) | 88.0 (+58.0) |
+| power (mW) | 30 or less | extracted core | 15.3 (+14.7) | | | |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 8.92 (+4.08) | 10.95 (+2.05) | 9.55 (+3.45) | 7.93 (+5.07) |
+| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 65.9 (+10.9) | 70.8 (+15.8) | 61.4 (+6.4) | 64.8 (+9.8) |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.6 (+17.6) | 75.3 (+20.3) | 68.9 (+13.9) | 71.5 (+16.5) |
+| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.37 (+0.63) | 1.42 (+0.58) | 1.52 (+0.48) | 1.20 (+0.80) |
+| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.21 (+0.49) | 0.41 (+0.29) | 0.16 (+0.54) | 0.21 (+0.49) |
+| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.19 (+7.19) | -1.56 (+3.44) | +2.40 (+7.40) | +3.80 (+8.80) |
 | lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
 | lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
-| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.039 (+0.061) | -0.037 (+0.063) | -0.063 (+0.037) | +0.006 (+0.106) |
-| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.5 (+24.5) | 91.6 (+16.6) | 89.6 (+14.6) | 100.2 (+25.2) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.69 (+2.31) | 19.65 (+1.65) | 20.54 (+2.54) | 22.87 (+1.13) |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.041 (+0.059) | -0.030 (+0.070) | -0.065 (+0.035) | +0.003 (+0.103) |
+| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.8 (+24.8) | 91.0 (+16.0) | 89.6 (+14.6) | 100.2 (+25.2) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.68 (+2.32) | 19.67 (+1.67) | 20.53 (+2.53) | 22.86 (+1.14) |
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
-| hr3_pre, HR3 at mid-code (dB) | 30 or more | 35.73 (sample 3) | 35.73 to 36.94 | 5.73 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.79 (sample 9) | 45.79 to 53.84 | 15.79 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 56.02 (sample 1) | 56.02 to 62.65 | 11.02 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.40 | 9.89 |
-| irr_post, IRR after trim (dB) | 30 or more | 42.52 (sample 3) | 42.52 to 57.55 | 12.52 |
+| hr3_pre, HR3 at mid-code (dB) | 30 or more | 35.70 (sample 3) | 35.70 to 36.91 | 5.70 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.82 (sample 9) | 45.82 to 53.53 | 15.82 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 52.65 (sample 8) | 52.65 to 63.68 | 7.65 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.45 | 9.89 |
+| irr_post, IRR after trim (dB) | 30 or more | 42.13 (sample 8) | 42.13 to 57.91 | 12.13 |
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 21 and 23 on the early paths and between 10 and 13 on the late paths, about four steps either side of mid-code (16), because the nominal extracted chain reads HR3 of 37.3 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.12 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 21 and 23 on the early paths and between 10 and 13 on the late paths, about four steps either side of mid-code (16), because the nominal extracted chain reads HR3 of 37.2 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.12 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
-The model's stretch row for HR3 after trim over 200 draws reads 53.67 dB at tt, against 55 dB, with a median of 59.83 dB, 54.72 dB with exact slices, HR5 and IRR after trim of 46.24 and 40.19 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation.
+The model's stretch row for HR3 after trim over 200 draws reads 53.62 dB at tt, against 55 dB, with a median of 59.93 dB, 54.66 dB with exact slices, HR5 and IRR after trim of 46.26 and 40.19 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
 
 | planted fault | file | caught by |
 |---|---|---|
@@ -103,9 +103,9 @@ The model's stretch row for HR3 after trim over 200 draws reads 53.67 dB at tt, 
 | trim register shifting LSB first | `tests/faults/trim_lsb_first.patch` | logic_bench |
 | finger counts of two trim slices swapped in the layout script | `tests/faults/swapped_trim_fingers.patch` | LVS of the drawn core |
 
-The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.3, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.2, 59.8, 56.8 and 46.8 dB, on the extracted core.
+The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.2, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.1, 59.7, 56.7 and 46.8 dB, on the extracted core.
 
-In the same run one chain transient took 527 CPU-seconds at tt (456 to 631 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 79% of its time on the extracted core. The longest bench is the trim, at 972 to 1086 CPU-seconds a sample, and the model bench takes 324 to 418 CPU-seconds a corner. The simulations of the run add up to about 17,600 CPU-seconds (trim and model 11,750, the decks 4190, the core bench 1360, noise and the flow about 270), so a two-core machine would need about two and a half hours. `signoff/cherm.toml` took 40 minutes of wall time and `signoff/cherm_core.toml` 7 minutes.
+In the same run one chain transient took 568 CPU-seconds at tt (477 to 696 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 79% of its time on the extracted core. The longest bench is the trim, at 946 to 1136 CPU-seconds a sample, and the model bench takes 294 to 413 CPU-seconds a corner. The simulations of the run add up to about 18,400 CPU-seconds (trim and model 12,060, the decks 4460, the core bench 1630, noise and the flow about 270), so a two-core machine would need about two and a half hours. `signoff/cherm.toml` took 42 minutes of wall time and `signoff/cherm_core.toml` 8 minutes.
 
 Every row that is not met yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdicts.
 
@@ -132,7 +132,7 @@ The trim was also held over temperature on the extracted core of commit 3366d22 
 
 On the schematic core of commit f537807 the same bench read 59.2, 59.8 and 57.7 dB of HR3 at -20, 27 and 85 C, with codes early 20 and late 13.
 
-The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm. The model records (`make records` on commit e70f87b, 2026-12-20, 707 to 754 CPU-s a corner) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 59.0, 60.7 and 61.2 dB at -20, 27 and 85 C. The model's mid-code HR3 is near 51 dB there, not the transistors' 37.3 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
+The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm on the same cells. The TIA's output sources were made smaller afterwards, and the chain was not run with two tones again. The model records (`make records` on commit e70f87b, 2026-12-20, 707 to 754 CPU-s a corner) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 59.0, 60.7 and 61.2 dB at -20, 27 and 85 C. The model's mid-code HR3 is near 51 dB there, not the transistors' 37.3 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
 
 A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
 

@@ -162,7 +162,7 @@ The first drawn core could not have been trimmed. A trim run on its extraction a
 
 **Two-tone check at large tones.** The first two-tone chain run put 25 mV tones on bins 3 and 5 (2026-12-20, 577 CPU-s). Its fifth-order products were within 3 dB of the third-order ones, because the two tones drove the TIA output to 0.6 V, and the lower fifth-order product fell on the lower third-order bin. It read IIP3 of -6.3 and -4.3 dBm on I and Q. The tones were moved to bins 4 and 6 at 10 mV, where the fifth-order products sit 15 to 20 dB under the third.
 
-**Model IIP3 from static transfers.** With 10 mV tones the chain reads IM3 of -67.0 dBc, so IIP3 of +0.4 dBm on I and +0.5 dBm on Q (`two_tone` at tt, 2026-12-20, 557 CPU-s). A model built from the transconductors' and the TIA's static transfers read +6.9 dBm at tt (`model` at the four corners, 2026-12-20), because a DC sweep sees the TIA at its full loop gain of 41.0 dB, against 14.6 dB at 27.3 MHz (`tia_loop` at tt in the CI run of commit 3366d22). A frozen-LO two-tone run of the quadrature into the TIA short (a design script, 2026-12-20) read the same -72 dBc at its third-order bin for tones of 1, 5 and 10 mV, so it was bounded by its own floor, which puts the paths' own intercept above +3 dBm. The TIA's coefficient now comes from two IF tones injected at its inputs on bins 4 and 6, at the output level of the two-tone test, and the model reads +1.8 dBm at tt, 1.4 dB over the chain. The rest is the switching, which no frozen block bench sees.
+**Model IIP3 from static transfers.** With 10 mV tones the chain reads IM3 of -67.0 dBc, so IIP3 of +0.4 dBm on I and +0.5 dBm on Q (`two_tone` at tt, 2026-12-20, 557 CPU-s). A model built from the transconductors' and the TIA's static transfers read +6.9 dBm at tt (`model` at the four corners, 2026-12-20), because a DC sweep sees the TIA at its full loop gain of 41.0 dB, against 14.6 dB at 27.3 MHz (`tia_loop` at tt in the CI run of commit 3366d22). A frozen-LO two-tone run of the quadrature into the TIA short (a design script, 2026-12-20) read the same -72 dBc at its third-order bin for tones of 1, 5 and 10 mV, so it was bounded by its own floor, which puts the paths' own intercept above +3 dBm. The TIA's coefficient now comes from two IF tones injected at its inputs on bins 4 and 6, at the output level of the two-tone test, and the model read +1.8 dBm at tt on the same cells, 1.4 dB over the chain. The rest is the switching, which no frozen block bench sees.
 
 **Finger sigma from the kit narrower than the transistor run.** The model takes the finger's gm sigma from the kit's PMOS threshold and mobility coefficients on the 0.3/0.13 um input device, with the gm's measured sensitivity to a common shift of the PMOS gates. That gives 3.47% at tt. The ten-sample trim run of the CI run of commit 3366d22 spread its codes by about 0.6 steps on each axis (early 21 to 23, late 10 to 13 over 20 quadratures, nominal early 21 and late 11), where the model's 200 draws at 3.47% spread them by 0.48 and 0.44 steps. Redrawing the model's tt block data of 2026-12-20 with the sigma set by hand (a design script), 5% reproduces the transistor spread (0.57 steps), and 7.95%, the finger current sigma of `gm_match`, spreads them by 0.82. The NMOS threshold, which moves the shared output node, and the header are left out of the model's sigma.
 
