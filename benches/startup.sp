@@ -69,12 +69,15 @@ set ifi_target = $&ifi_op
 set ifq_target = $&ifq_op
 set vbp_target = $&vbp_op
 set vgate_target = $&vgate_op
+let vdd_op = v(vdd)
+set vdd_level = $&vdd_op
 
 * ramp the supply
 echo "ramping the supply"
 save @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmsi.nsg13_lv_nmos[ids]
 + i(vsensei) i(vsenseq)
 + v(vbp) v(xqi.gpp_c)
++ v(vdd) v(vcm) v(ip) v(in) v(qp) v(qn)
 tran 1n 5u
 let iref = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let isu = @n.xbias.xmsi.nsg13_lv_nmos[ids]
@@ -125,6 +128,62 @@ if t_last ge time[npts-1]*0.999
   let t_start_us = 1000
 end
 echo "t_start_us = $&t_start_us"
+
+* output common mode of each TIA against VCM at the end of the fast ramp run
+let cm_i_mv = ((v(ip)[npts-1] + v(in)[npts-1])/2 - v(vcm)[npts-1])*1e3
+let cm_q_mv = ((v(qp)[npts-1] + v(qn)[npts-1])/2 - v(vcm)[npts-1])*1e3
+echo "tia_cm_i_mv = $&cm_i_mv"
+echo "tia_cm_q_mv = $&cm_q_mv"
+set cm_i_fast = $&cm_i_mv
+set cm_q_fast = $&cm_q_mv
+
+* ramp the supply again, over 10 us, and hold it for 4 us
+* The LO is frozen, so nothing moves faster than the ramp once it is up, and a 50 ns
+* step limit is enough. A 20 ns limit costs three times as much and reads the same.
+echo "ramping the supply slowly"
+alter @vsup[pwl] = [ 0 0 10u $vdd_level ]
+tran 10n 14u 0 50n
+let npts = length(time)
+
+* show that the slow ramp starts from a dead circuit, not from the first run's end
+let vdd_start = v(vdd)[0]
+let out_start = abs(v(ip)[0]) + abs(v(in)[0]) + abs(v(qp)[0]) + abs(v(qn)[0])
+echo "vdd_start_v = $&vdd_start"
+echo "tia_out_start_v = $&out_start"
+
+* finger currents against the solved point
+let ifi_target = $ifi_target
+let ifq_target = $ifq_target
+let ifi_slow = abs(i(vsensei)[npts-1])/410
+let ifq_slow = abs(i(vsenseq)[npts-1])/410
+let ifi_slow_ua = ifi_slow*1e6
+let ifq_slow_ua = ifq_slow*1e6
+let err_i = abs(ifi_slow - ifi_target)/ifi_target
+let err_q = abs(ifq_slow - ifq_target)/ifq_target
+let finger_error_slow_pct = err_i*100
+if err_q gt err_i
+  let finger_error_slow_pct = err_q*100
+end
+let finger_slow_ok = finger_error_slow_pct lt 1
+echo "i_finger_i_slow_ua = $&ifi_slow_ua"
+echo "i_finger_q_slow_ua = $&ifq_slow_ua"
+echo "finger_error_slow_pct = $&finger_error_slow_pct"
+echo "finger_slow_ok = $&finger_slow_ok"
+
+* output common mode after the slow ramp
+let cm_i_mv = ((v(ip)[npts-1] + v(in)[npts-1])/2 - v(vcm)[npts-1])*1e3
+let cm_q_mv = ((v(qp)[npts-1] + v(qn)[npts-1])/2 - v(vcm)[npts-1])*1e3
+echo "tia_cm_i_slow_mv = $&cm_i_mv"
+echo "tia_cm_q_slow_mv = $&cm_q_mv"
+
+* worst common-mode error of both TIAs over both ramps, as a magnitude
+let cm_all = vector(4)
+let cm_all[0] = $cm_i_fast
+let cm_all[1] = $cm_q_fast
+let cm_all[2] = cm_i_mv
+let cm_all[3] = cm_q_mv
+let tia_cm_error_mv = vecmax(abs(cm_all))
+echo "tia_cm_error_mv = $&tia_cm_error_mv"
 rusage all
 .endc
 .end
