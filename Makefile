@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cherm.toml
 CORNER ?= tt
+CORE := build/extracted/cherm_core.merged.spice
 
 .PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records
 
@@ -19,12 +20,12 @@ signoff:
 	@cat signoff/pending
 
 # whole chain at one corner, with its figures
-chain:
+chain: $(CORE)
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=tia_loop CORNER=ss_cold
 # gm_path and gm_match probe the core's devices by name: add SIMFLAGS=--schematic
-bench:
+bench: $(CORE)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
 
 # trim register through the OpenROAD flow, with its slack, DRC and antenna figures
@@ -36,7 +37,7 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # shortest benches of every block at the crossed corners, outside CI, into build/crossings
-crossings:
+crossings: $(CORE)
 	$(PYTHON) crossings/run.py
 
 # quadrature core layout, written to build/layout/cherm_core.gds
@@ -50,8 +51,12 @@ extract: layout
 	signoff extract layout/extract.toml cherm_core
 	$(PYTHON) layout/merge_extracted.py build/extracted/cherm_core.spice build/extracted/cherm_core.merged.spice
 
+# build the extracted core once for the targets that simulate it, and again when its sources change
+$(CORE): layout/cherm_core.tcl layout/extract.toml layout/merge_extracted.py
+	$(MAKE) extract
+
 # model records over the LO range and temperature, outside CI, into build/records
-records:
+records: $(CORE)
 	signoff sim $(CONFIG) records --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/records
 	$(PYTHON) benches/records.py --merge build/signoff/records build/records
 
