@@ -66,4 +66,62 @@ XRQP_E inp_e CMO VSS rppd w=0.5u l=195u b=0
 XRQN_E inn_e CMO VSS rppd w=0.5u l=195u b=0
 XRQP_L inp_l CMO VSS rppd w=0.5u l=195u b=0
 XRQN_L inn_l CMO VSS rppd w=0.5u l=195u b=0
+
+* coupling network wire estimates, until the network is drawn
+* cap_cmim carries no plate parasitic in the kit's model, so each bottom plate's load to
+* substrate is added here from the Metal5 area (7.136 aF/um2) and perimeter (27.5 aF/um)
+* capacitance, and every net between the core and a capacitor carries about 100 um of
+* Metal3 (8 fF). The routing is the same length for every path, so it is not scaled per unit.
+
+* input capacitor bottom plates on the RF pins, where the 50 ohm source absorbs them
+CPLATE_CPP_C RFP VSS 7.6f
+CPLATE_CNP_C RFP VSS 7.6f
+CPLATE_CPN_C RFN VSS 7.6f
+CPLATE_CNN_C RFN VSS 7.6f
+CPLATE_CPP_E RFP VSS 6.9f
+CPLATE_CNP_E RFP VSS 6.9f
+CPLATE_CPN_E RFN VSS 6.9f
+CPLATE_CNN_E RFN VSS 6.9f
+CPLATE_CPP_L RFP VSS 6.9f
+CPLATE_CNP_L RFP VSS 6.9f
+CPLATE_CPN_L RFN VSS 6.9f
+CPLATE_CNN_L RFN VSS 6.9f
+
+* gate routing
+CWIRE_GPP_C gpp_c VSS 8f
+CWIRE_GNP_C gnp_c VSS 8f
+CWIRE_GPN_C gpn_c VSS 8f
+CWIRE_GNN_C gnn_c VSS 8f
+CWIRE_GPP_E gpp_e VSS 8f
+CWIRE_GNP_E gnp_e VSS 8f
+CWIRE_GPN_E gpn_e VSS 8f
+CWIRE_GNN_E gnn_e VSS 8f
+CWIRE_GPP_L gpp_l VSS 8f
+CWIRE_GNP_L gnp_l VSS 8f
+CWIRE_GPN_L gpn_l VSS 8f
+CWIRE_GNN_L gnn_l VSS 8f
+
+* output capacitor bottom plates on the transconductor outputs, 48.7 fF center and 35.5 fF outer
+* Both plate orientations were run at tt and cost the same within 0.05 dB of HR3. The plates sit
+* here because this side read the higher HR3 and HR5 of the two.
+CPLATE_COP_C rawp_c VSS 48.7f
+CPLATE_CON_C rawn_c VSS 48.7f
+CPLATE_COP_E rawp_e VSS 35.5f
+CPLATE_CON_E rawn_e VSS 35.5f
+CPLATE_COP_L rawp_l VSS 35.5f
+CPLATE_CON_L rawn_l VSS 35.5f
+
+* output routing, transconductor to capacitor and capacitor to quad
+CWIRE_RAWP_C rawp_c VSS 8f
+CWIRE_RAWN_C rawn_c VSS 8f
+CWIRE_RAWP_E rawp_e VSS 8f
+CWIRE_RAWN_E rawn_e VSS 8f
+CWIRE_RAWP_L rawp_l VSS 8f
+CWIRE_RAWN_L rawn_l VSS 8f
+CWIRE_INP_C inp_c VSS 8f
+CWIRE_INN_C inn_c VSS 8f
+CWIRE_INP_E inp_e VSS 8f
+CWIRE_INN_E inn_e VSS 8f
+CWIRE_INP_L inp_l VSS 8f
+CWIRE_INN_L inn_l VSS 8f
 .ends cherm_quadrature
