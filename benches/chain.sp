@@ -5,11 +5,13 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear rshunt=1e9
+* KLU factors the extracted cores' matrix in half the time of the default solver, on the
+* same time points and within 1 nV. This deck runs no .noise, which KLU would break.
+option method=gear rshunt=1e9 klu
 
-* settle for 40 ns, then one window of 64 LO cycles
+* settle for 20 ns, then one window of 64 LO cycles
 save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) v(vdd) i(vdd)
-tran 2p 223.5n 0 10p
+tran 2p 203.5n 0 10p
 rusage all
 
 let vi = v(ip) - v(in)

@@ -7,12 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.usage import UsageError, ngspice_cpu  # noqa: E402
 from model.chain import VECTORS, ChainRun  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
 
 USAGE = {
-    "cpu": r"Total analysis time \(seconds\)",
     "transient": r"Transient analysis time",
     "load": r"Transient load time",
     "points": r"Transient timepoints",
@@ -37,7 +37,11 @@ def main():
         if not match:
             raise SystemExit(f"chain: no '{pattern}' in run.log")
         usage[name] = float(match.group(1))
-    print(f"chain_cpu_s = {usage['cpu']:.1f}")
+    try:
+        print(f"chain_cpu_s = {ngspice_cpu(log):.1f}")
+    except UsageError as error:
+        raise SystemExit(f"chain: {error}")
+    print(f"chain_points = {usage['points']:.0f}")
     cycles = (run.time[-1] - run.time[0]) * run.plan.flo
     print(f"chain_points_per_lo_cycle = {usage['points'] / cycles:.1f}")
     print(f"chain_iterations_per_point = {usage['iterations'] / usage['points']:.2f}")

@@ -90,10 +90,10 @@ set wr_vecnames
 * KLU, because the two extracted cores make the matrix large; this deck runs no .noise
 option method=gear rshunt=1e9 klu
 
-* settle for 40 ns, then one window of 64 LO cycles
+* settle for 20 ns, then one window of 32 LO cycles, whose bin 1 holds the wanted tone
 save v(ip) v(in) v(rfp) v(rfn)
-tran 2p 223.5n 0 10p
-rusage time
+tran 2p 112n 0 10p
+rusage all
 
 let vi = v(ip) - v(in)
 let vrf = v(rfp) - v(rfn)

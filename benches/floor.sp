@@ -1,6 +1,6 @@
 * Cherm chain with the wanted tone alone
 .include benches/chain_circuit.sp
-.options method=gear rshunt=1e9
+.options method=gear rshunt=1e9 klu
 
 .control
 set num_threads=1
@@ -12,10 +12,10 @@ alterparam amp_third=0
 alterparam amp_fifth=0
 reset
 
-* settle for 40 ns, then one window of 64 LO cycles
+* settle for 20 ns, then one window of 64 LO cycles
 save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn)
-tran 2p 223.5n 0 10p
-rusage time
+tran 2p 203.5n 0 10p
+rusage all
 
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

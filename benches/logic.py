@@ -89,6 +89,8 @@ def main():
         print(f"{figure_name} = {value}", flush=True)
 
     log(f"logic: finished in {time.monotonic() - started:.1f} s")
+    usage = os.times()
+    print(f"logic_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}")
     return status
 
 

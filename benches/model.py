@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BITS, ORDERS, PATHS, TRIMMED, BlockData, BlockDataError  # noqa: E402
-from model.chain import WantedRun  # noqa: E402
+from model.chain import SETTLE_S, WantedRun  # noqa: E402
 from model.spectrum import phasor  # noqa: E402
 from model.linearity import amplitude_dbm, cascade_amplitude, iip3_amplitude, odd_coefficients  # noqa: E402
 from model.mixer import quadrature_conversion  # noqa: E402
@@ -348,8 +348,8 @@ def chain_gain(folder):
     body = resolved("benches/chain_circuit.sp").replace("amp_third=10m amp_fifth=10m", "amp_third=0 amp_fifth=0")
     if "amp_third=0 amp_fifth=0" not in body:
         raise SimulationError("chain circuit: tone amplitudes not found")
-    stop = 40e-9 + AGREEMENT.window_s
-    session = Session(write_deck(folder, "agreement", body + "\n.options method=gear rshunt=1e9\n"), folder)
+    stop = SETTLE_S + AGREEMENT.window_s
+    session = Session(write_deck(folder, "agreement", body + "\n.options method=gear rshunt=1e9 klu\n"), folder)
     try:
         session.run("set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn)",
                     f"tran 2p {stop:.4e} 0 10p",

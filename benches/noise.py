@@ -3,13 +3,14 @@
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from benches.session import ROOT, Session, SimulationError, log, resolved, write_deck  # noqa: E402
+from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.mixer import Quadrature, lo_harmonic  # noqa: E402
 
@@ -212,6 +213,7 @@ def group(name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    started = time.process_time()
     SWITCHES.update(quad_switches(os.environ["SIGNOFF_NETLIST"]))
     log(f"noise: {len(SWITCHES)} quad switches in the core")
     log("noise: reading the source admittance of the quads")
@@ -274,6 +276,7 @@ def main():
         print(f"noise_{name} = {value / reference:.4f}")
     for name, value in sorted(devices.items(), key=lambda item: -item[1])[:5]:
         print(f"baseband contributor {name}: {value / reference:.4f} of the source")
+    print(f"noise_cpu_s = {time.process_time() - started + child_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Trim of the outer paths: mid-code run, model solve, trimmed run, one refine where needed."""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
-from model.chain import VECTORS, ChainRun  # noqa: E402
+from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
 from model.measure import worst  # noqa: E402
 from model.trim import MID_CODE, refine, rejection_db, solve, step_sensitivity  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
@@ -23,6 +24,7 @@ LATE_STEP = step_sensitivity(45, WEIGHT_SUM)
 REFINE_BELOW_DB = 50.0
 TRIM_SOURCES = {("i", "early"): "vtie", ("i", "late"): "vtil", ("q", "early"): "vtqe", ("q", "late"): "vtql"}
 OUTPUTS = {"i": "vi", "q": "vq"}
+CHAIN_STOP_S = SETTLE_S + PLAN.window_s + 0.6e-9
 
 # loaded TIA in a session of its own for the IF phase at the tone bins
 # The chain's LO generator has no defined state in an operating point, so the chain itself
@@ -54,7 +56,7 @@ def if_phases(folder):
 
 def chain_run(session, folder, tag):
     session.run("set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) v(vdd) i(vdd)",
-                "tran 2p 223.5n 0 10p",
+                f"tran 2p {CHAIN_STOP_S:.4g} 0 10p",
                 "let vi = v(ip) - v(in)", "let vq = v(qp) - v(qn)", "let vrf = v(rfp) - v(rfn)",
                 "let psupply = -v(vdd) * i(vdd)", f"wrdata {tag}.txt {' '.join(VECTORS)}", "destroy all")
     run_time, vectors = read_wrdata(folder / f"{tag}.txt", VECTORS)
@@ -77,7 +79,7 @@ def main():
     phases = if_phases(folder)
     log(f"trim: IF phases {phases}")
 
-    body = resolved("benches/chain_circuit.sp") + "\n.options method=gear rshunt=1e9\n"
+    body = resolved("benches/chain_circuit.sp") + "\n.options method=gear rshunt=1e9 klu\n"
     session = Session(write_deck(folder, "trim", body), folder)
     try:
 
@@ -109,6 +111,9 @@ def main():
         if weak:
             apply_codes(session, codes, vdd)
             runs.append(chain_run(session, folder, "refined"))
+        points = re.search(r"Transient timepoints\s*=\s*([0-9]+)", session.run("rusage all"))
+        if not points:
+            raise SimulationError("no time points in the chain session's usage report")
     finally:
         session.close()
 
@@ -135,6 +140,7 @@ def main():
         print(f"code_{quadrature}_{side} = {code}")
     print(f"trim_clipped = {int(clipped)}")
     print(f"chain_runs = {len(runs)}")
+    print(f"trim_points = {points.group(1)}")
     print(f"trim_cpu_s = {time.process_time() - started + child_cpu():.1f}")
 
 

@@ -143,6 +143,8 @@ def main():
     say(f"done in {time.monotonic() - START:.0f} s wall and {usage.ru_utime + usage.ru_stime:.0f} s CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"flow_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ class BinPlan:
     wanted: int = 2
     third: int = 3
     fifth: int = 5
+    guard: tuple = (1, 4)
 
     @property
     def bin_hz(self):

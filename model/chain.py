@@ -7,7 +7,7 @@ from .measure import db, image_rejection_db, worst
 from .spectrum import phasor, window
 from .trim import rejection_db, residual
 
-SETTLE_S = 40e-9
+SETTLE_S = 20e-9
 VECTORS = ["vi", "vq", "vrf", "psupply"]
 
 
@@ -32,6 +32,10 @@ class ChainRun:
                 raise ValueError(f"RF tone '{name}' is missing at the pins")
             for output in ("vi", "vq"):
                 self.out[output, name] = phasor(time, vectors[output], if_bin * plan.bin_hz, start, length)
+        self.empty = {}
+        for if_bin in plan.guard:
+            for output in ("vi", "vq"):
+                self.empty[output, if_bin] = phasor(time, vectors[output], if_bin * plan.bin_hz, start, length)
 
     def gain(self, output, tone):
         return self.out[output, tone] / self.rf[tone]
@@ -44,6 +48,20 @@ class ChainRun:
 
     def irr_db(self):
         return image_rejection_db(self.out["vi", "wanted"], self.out["vq", "wanted"])
+
+    def floor_db(self, output):
+        """Output at the guard bins, which no tone reaches, below the wanted tone; the lower bin sets it.
+
+        A node that still settles in the window leaks into the bins next to the tones, and most
+        into the lowest, so this reads the same start-up transient as a run without the
+        harmonic tones.
+        """
+        lowest = None
+        for if_bin in self.plan.guard:
+            level = abs(self.empty[output, if_bin])
+            value = np.inf if level == 0 else db(self.out[output, "wanted"] / level)
+            lowest = value if lowest is None else worst(lowest, value)
+        return lowest
 
     def residual(self, output, if_phase_deg=(0.0, 0.0)):
         return residual(self.out[output, "wanted"], self.rf["wanted"], self.out[output, "third"], self.rf["third"],
@@ -67,6 +85,9 @@ class ChainRun:
             "hr5_q_db": hr5["vq"],
             "hr3_db": worst(hr3["vi"], hr3["vq"]),
             "hr5_db": worst(hr5["vi"], hr5["vq"]),
+            "floor_i_db": self.floor_db("vi"),
+            "floor_q_db": self.floor_db("vq"),
+            "floor_db": worst(self.floor_db("vi"), self.floor_db("vq")),
         }
 
 
