@@ -16,6 +16,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/cherm_core.toml
+	$(PYTHON) benches/cpu_total.py build/signoff/cherm build/signoff/cherm_core
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
