@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/cherm.toml
 CORNER ?= tt
 
-.PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records
+.PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records lo_range
 
 # pytest cases of the model and measurement code, the drawn core, then every sign-off check
 test: pytest extract signoff
@@ -65,3 +65,9 @@ pending:
 
 clean:
 	rm -rf build .pytest_cache
+
+# whole chain over the LO range at tt and ss_hot, outside CI, into build/lo_range
+# Each corner runs three ngspice processes at once, so this takes six cores.
+lo_range:
+	signoff sim $(CONFIG) lo_range --corner tt,ss_hot -j 2 --out build/signoff/lo_range
+	$(PYTHON) benches/lo_range.py --merge build/signoff/lo_range build/lo_range

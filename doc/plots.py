@@ -6,6 +6,7 @@ import csv
 import datetime
 import io
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -330,13 +331,45 @@ def lo_phases(plt, runs, out):
     save(plt, figure, out / "lo_phases.png", run.footer("tt", log))
 
 
-def lo_range(plt, records, label, out):
+TRANSISTOR_COLUMNS = ["corner", "flo_ghz", "codes", "cg_i_db", "hr3_db", "hr5_db", "hr7_db", "hr9_db"]
+
+# transistor points of the LO range plot: code set, column, panel and marker
+TRANSISTOR_SERIES = [("mid", "cg_i_db", 0, "o"), ("mid", "hr3_db", 1, "o"), ("mid", "hr5_db", 1, "s"),
+                     ("trim", "hr3_db", 1, "^"), ("mid", "hr7_db", 2, "o"), ("mid", "hr9_db", 2, "s")]
+
+
+def transistor_points(path):
+    """Rows of the lo_range bench's merged table, by corner and code set, sorted by fLO."""
+    if not path.is_file():
+        raise MissingInput(f"{path} missing, run make lo_range")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in TRANSISTOR_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise MissingInput(f"{path} lacks the columns {', '.join(missing)}, rerun make lo_range")
+        table = {}
+        for number, row in enumerate(reader, start=2):
+            try:
+                values = {name: float(row[name]) for name in TRANSISTOR_COLUMNS[3:] + ["flo_ghz"]}
+            except (TypeError, ValueError):
+                raise MissingInput(f"{path}:{number} cannot be read, rerun make lo_range") from None
+            table.setdefault(row["corner"], {}).setdefault(row["codes"], []).append(values)
+    if not table:
+        raise MissingInput(f"{path} holds no rows")
+    for sets in table.values():
+        for rows in sets.values():
+            rows.sort(key=lambda values: values["flo_ghz"])
+    return table
+
+
+def lo_range(plt, records, label, transistors, transistor_label, out):
     from matplotlib.lines import Line2D
 
     path = records / "lo_range.csv"
     if not path.is_file():
         raise MissingInput(f"{path} missing, run make records")
-    print(f"plots: lo_range from {path}")
+    points = transistor_points(transistors)
+    print(f"plots: lo_range from {path} and {transistors}")
     table = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
@@ -346,30 +379,77 @@ def lo_range(plt, records, label, out):
     if not table:
         raise MissingInput(f"{path} holds no rows")
 
-    figure, (gain, rejection) = new_figure(plt, 2)
-    corners = [corner for corner in CORNERS if corner in table] + sorted(set(table) - set(CORNERS))
-    for index, corner in enumerate(corners):
+    figure, (gain, rejection, high) = plt.subplots(3, 1, figsize=(SIZE[0], 6.2), dpi=DPI, sharex=True,
+                                                   gridspec_kw={"height_ratios": [1, 2, 1]})
+    order = CORNERS + sorted((set(table) | set(points)) - set(CORNERS))
+    color = {corner: f"C{index}" for index, corner in enumerate(order)}
+
+    # draw the model's curves thin
+    corners = [corner for corner in order if corner in table]
+    for corner in corners:
         rows = sorted(table[corner])
         frequency = [row[0] for row in rows]
-        gain.plot(frequency, [row[1] for row in rows], "o-", color=f"C{index}", markersize=3, linewidth=1.1, label=corner)
-        rejection.plot(frequency, [row[2] for row in rows], "o-", color=f"C{index}", markersize=3, linewidth=1.1)
-        rejection.plot(frequency, [row[3] for row in rows], "s--", color=f"C{index}", markersize=3, linewidth=1.0)
+        line = {"color": color[corner], "markersize": 2.5, "linewidth": 0.9, "alpha": 0.7}
+        gain.plot(frequency, [row[1] for row in rows], "o-", **line)
+        rejection.plot(frequency, [row[2] for row in rows], "o-", **line)
+        rejection.plot(frequency, [row[3] for row in rows], "s--", **line)
         if all(row[4] is not None for row in rows):
-            rejection.plot(frequency, [row[4] for row in rows], "^:", color=f"C{index}", markersize=3, linewidth=1.0)
-    gain.set_ylabel("conversion gain (dB)")
-    rejection.set_ylabel("rejection (dB)")
-    rejection.set_xlabel("fLO (GHz)")
-    gain.set_title("Conversion gain, HR3 and HR5 over the LO range (model, no mismatch)", fontsize=10, pad=16)
-    gain.legend(fontsize=7, ncol=len(corners), loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
-    keys = [Line2D([], [], color="0.3", marker="o", markersize=3, label="HR3, mid-code"),
-            Line2D([], [], color="0.3", marker="s", markersize=3, linestyle="--", label="HR5, mid-code"),
-            Line2D([], [], color="0.3", marker="^", markersize=3, linestyle=":", label="HR3, codes of 0.35 GHz")]
-    rejection.legend(handles=keys, fontsize=7)
-    for axis in (gain, rejection):
+            rejection.plot(frequency, [row[4] for row in rows], "^:", **line)
+
+    # mark the transistor points large, each corner a little to the side
+    measured = [corner for corner in order if corner in points]
+    marker = {"markersize": 6, "markeredgecolor": "0.15", "markeredgewidth": 0.7, "linestyle": "none"}
+    for rank, corner in enumerate(measured):
+        dodge = 0.004 * (rank - (len(measured) - 1) / 2)
+        for code_set, name, panel, shape in TRANSISTOR_SERIES:
+            rows = points[corner].get(code_set, [])
+            (gain, rejection, high)[panel].plot([row["flo_ghz"] + dodge for row in rows], [row[name] for row in rows],
+                                                shape, color=color[corner], **marker)
+    for harmonic in (7, 9):
+        level = 20 * math.log10(harmonic)
+        high.axhline(level, color="0.3", linestyle="--", linewidth=0.8)
+        high.text(0.358, level, f"20 log10({harmonic})", fontsize=6.5, va="center", ha="left", color="0.3")
+
+    gain.set_ylabel("CG (dB)")
+    rejection.set_ylabel("HR3, HR5 (dB)")
+    high.set_ylabel("HR7, HR9 (dB)")
+    high.set_xlabel("fLO (GHz)")
+    high.set_xlim(0.14, 0.38)
+    low, top = high.get_ylim()
+    high.set_ylim(min(low, 15.5), max(top, 20.5))
+    gain.set_title("Conversion gain and harmonic rejection over the LO range, no mismatch", fontsize=10, pad=16)
+    keys = [Line2D([], [], color=color[corner], linewidth=3, label=corner) for corner in order
+            if corner in table or corner in points]
+    gain.add_artist(gain.legend(handles=keys, fontsize=7, ncol=len(keys), loc="lower center",
+                                bbox_to_anchor=(0.5, 1.0), frameon=False))
+    # name the styles once in each panel
+    def curve(shape, style, text):
+        return Line2D([], [], color="0.3", marker=shape, markersize=2.5, linewidth=0.9, linestyle=style, label=text)
+
+    def point(shape, text):
+        return Line2D([], [], color="0.6", marker=shape, label=text, **marker)
+
+    gain.legend(handles=[curve("o", "-", "model"), point("o", "transistors, I, mid-code")], fontsize=6.5, ncol=2,
+                loc="lower left")
+    rejection.legend(handles=[curve("o", "-", "model, HR3 mid-code"), curve("s", "--", "model, HR5 mid-code"),
+                              curve("^", ":", "model, HR3, codes of 0.35 GHz"), point("o", "transistors, HR3 mid-code"),
+                              point("s", "transistors, HR5 mid-code"),
+                              point("^", "transistors, HR3, codes of 0.35 GHz")], fontsize=6.5, ncol=2, loc="upper left")
+    rejection.set_ylim(top=rejection.get_ylim()[1] + 12)
+    high.legend(handles=[point("o", "HR7, mid-code"), point("s", "HR9, mid-code")], fontsize=6.5, ncol=2,
+                loc="lower left")
+    for axis in (gain, rejection, high):
         axis.grid(alpha=0.3)
-    date = datetime.datetime.fromtimestamp(path.stat().st_mtime).strftime("%Y-%m-%d")
-    footer = ", ".join(word for word in (f"Python model, {path}", ", ".join(corners), label, f"written {date}") if word)
-    save(plt, figure, out / "lo_range.png", footer)
+
+    def written(source):
+        return datetime.datetime.fromtimestamp(source.stat().st_mtime).strftime("%Y-%m-%d")
+
+    model = ", ".join(word for word in (f"lines: Python model, {path}", ", ".join(corners), label,
+                                        f"written {written(path)}") if word)
+    bench = ", ".join(word for word in (f"markers: signoff/cherm.toml, bench lo_range, {transistors}",
+                                        ", ".join(measured), transistor_label, f"written {written(transistors)}")
+                      if word)
+    save(plt, figure, out / "lo_range.png", f"{model}\n{bench}")
 
 
 def main():
@@ -385,6 +465,9 @@ def main():
     parser.add_argument("--label", default="", help="commit or run that the --signoff folder comes from")
     parser.add_argument("--sim-label", default="", help="commit or run that the --sim folders come from")
     parser.add_argument("--records-label", default="", help="commit that build/records comes from")
+    parser.add_argument("--lo-range", type=Path, default=Path("build/lo_range/lo_range.csv"),
+                        help="merged table of the lo_range bench (make lo_range)")
+    parser.add_argument("--lo-range-label", default="", help="commit and cells that the --lo-range table comes from")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNGs")
     parser.add_argument("--only", nargs="+", choices=["hr_samples", "noise_contributions", "tia_loop", "lo_phases", "lo_range"],
                         help="make these plots alone")
@@ -414,7 +497,8 @@ def main():
         "noise_contributions": lambda: noise_contributions(plt, runs, arguments.out),
         "tia_loop": lambda: tia_loop(plt, runs, arguments.out),
         "lo_phases": lambda: lo_phases(plt, runs, arguments.out),
-        "lo_range": lambda: lo_range(plt, arguments.records, arguments.records_label, arguments.out),
+        "lo_range": lambda: lo_range(plt, arguments.records, arguments.records_label, arguments.lo_range,
+                                     arguments.lo_range_label, arguments.out),
     }
     made, skipped = [], []
     for name, make in plots.items():

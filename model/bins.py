@@ -4,12 +4,16 @@ from dataclasses import dataclass
 from itertools import combinations_with_replacement, product
 
 
+HARMONICS = {"wanted": 1, "third": 3, "fifth": 5, "seventh": 7, "ninth": 9}
+
+
 @dataclass(frozen=True)
 class BinPlan:
     """Wanted tone near fLO, third- and fifth-harmonic tones near 3 fLO and 5 fLO.
 
     Every tone sits on a whole bin of fLO / cycles, so one window of that many LO
-    cycles holds each tone and each IF product exactly.
+    cycles holds each tone and each IF product exactly. Tones near 7 fLO and 9 fLO
+    are planned only where seventh and ninth name their bins.
     """
 
     flo: float = 0.35e9
@@ -17,6 +21,8 @@ class BinPlan:
     wanted: int = 2
     third: int = 3
     fifth: int = 5
+    seventh: int | None = None
+    ninth: int | None = None
 
     @property
     def bin_hz(self):
@@ -34,7 +40,13 @@ class BinPlan:
 
     def tones(self):
         """RF tones as (name, LO harmonic, IF bin)."""
-        return [("wanted", 1, self.wanted), ("third", 3, self.third), ("fifth", 5, self.fifth)]
+        bins = {"wanted": self.wanted, "third": self.third, "fifth": self.fifth,
+                "seventh": self.seventh, "ninth": self.ninth}
+        return [(name, HARMONICS[name], if_bin) for name, if_bin in bins.items() if if_bin is not None]
+
+    def harmonic_tones(self):
+        """Harmonic tones as (LO harmonic, name), without the wanted tone."""
+        return [(harmonic, name) for name, harmonic, _ in self.tones() if harmonic > 1]
 
     def products(self, max_harmonic=9):
         """IF bins of the tones' own harmonics and of two- and three-tone products.

@@ -28,10 +28,15 @@ class ChainRun:
         self.out = {}
         for name, harmonic, if_bin in plan.tones():
             self.rf[name] = phasor(time, vectors["vrf"], plan.rf_hz(harmonic, if_bin), start, length)
-            if abs(self.rf[name]) == 0:
-                raise ValueError(f"RF tone '{name}' is missing at the pins")
             for output in ("vi", "vq"):
                 self.out[output, name] = phasor(time, vectors[output], if_bin * plan.bin_hz, start, length)
+
+        # take a tone 60 dB under the strongest as absent, because the other tones leak into its bin
+        # on the simulator's uneven time points and would leave a rejection figure that means nothing
+        strongest = max(abs(value) for value in self.rf.values())
+        for name, value in self.rf.items():
+            if abs(value) <= 1e-3 * strongest:
+                raise ValueError(f"RF tone '{name}' is missing at the pins")
 
     def gain(self, output, tone):
         return self.out[output, tone] / self.rf[tone]
@@ -54,20 +59,20 @@ class ChainRun:
         return 1e3 * np.trapezoid(p, t) / self.plan.window_s
 
     def figures(self):
-        hr3 = {output: self.hr_db(output, "third") for output in ("vi", "vq")}
-        hr5 = {output: self.hr_db(output, "fifth") for output in ("vi", "vq")}
-        return {
+        figures = {
             "cg_i_db": self.cg_db("vi"),
             "cg_q_db": self.cg_db("vq"),
             "irr_db": self.irr_db(),
             "power_mw": self.power_mw(),
-            "hr3_i_db": hr3["vi"],
-            "hr3_q_db": hr3["vq"],
-            "hr5_i_db": hr5["vi"],
-            "hr5_q_db": hr5["vq"],
-            "hr3_db": worst(hr3["vi"], hr3["vq"]),
-            "hr5_db": worst(hr5["vi"], hr5["vq"]),
         }
+        rejection = {harmonic: {output: self.hr_db(output, tone) for output in ("vi", "vq")}
+                     for harmonic, tone in self.plan.harmonic_tones()}
+        for harmonic, values in rejection.items():
+            figures[f"hr{harmonic}_i_db"] = values["vi"]
+            figures[f"hr{harmonic}_q_db"] = values["vq"]
+        for harmonic, values in rejection.items():
+            figures[f"hr{harmonic}_db"] = worst(values["vi"], values["vq"])
+        return figures
 
 
 class WantedRun:
