@@ -74,6 +74,6 @@ clean:
 
 # whole chain over the LO range at tt and ss_hot, outside CI, into build/lo_range
 # Each corner runs three ngspice processes at once, so this takes six cores.
-lo_range:
+lo_range: $(CORE)
 	signoff sim $(CONFIG) lo_range --corner tt,ss_hot -j 2 --out build/signoff/lo_range
 	$(PYTHON) benches/lo_range.py --merge build/signoff/lo_range build/lo_range
