@@ -8,7 +8,9 @@ DR1 to DR11 come from the first review and DR12 and DR13 from the second. DR14 w
 the bin plan was coded. DR15 to DR22 come from the review of the first cut, which read its
 netlists, benches and notes and ran the chain. DR23 and DR24 were found by the crossed corners,
 DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extracted core, and
-DR28 and DR29 by the model bench and the trim register.
+DR28 and DR29 by the model bench and the trim register. DR30 to DR35 come from the review of
+the finished specification, which read its cells, benches, model and documents, ran the chain at
+the bottom of the LO range and tried the README's first command in a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +230,64 @@ DR28 and DR29 by the model bench and the trim register.
      - The trim procedure releases RESET_N with SCLK idle, and the flow bounds the reset paths
        with a maximum delay of half a period.
      - ``logic`` reset test, ``flow`` timing.
+   * - DR30
+     - The start-up row times the transconductors' finger current, which is AC-coupled from the
+       TIAs, so a TIA whose common-mode loop latches at a rail after power-up still passes it. The
+       fix of the latch with every node at VDD had been checked on a 100 ns ramp at tt, ss_cold and
+       ff_cold only, never at ss_hot, where the common-mode tail has 0.16 V of drain voltage
+       against 0.22 V of saturation voltage.
+     - major
+     - The start-up bench also reads each TIA's output common mode against VCM after the 100 ns
+       ramp and after a 10 us ramp. A TIA latched at a rail sits 270 mV or more off VCM, and a
+       working one settles within 16 mV at the four corners. At ss_hot a TIA started latched at
+       full supply leaves the latch within 0.3 us.
+     - Row ``startup_tia_cm`` (50 mV or less) at every corner. A TIA with its common-mode loop
+       broken in a scratch copy read 808 to 898 mV and missed it, while the row ``startup`` passed.
+   * - DR31
+     - The simulations of one CI run add up to about 18,400 CPU-seconds, two and a half hours on
+       two cores against CI's 120 minutes. The chain is truncation-limited, and 36 chain-length
+       transients make most of the time.
+     - major
+     - The settle floor is read inside the chain run, the window opens at 20 ns, the core bench
+       reads 32 LO cycles, and the chain runs use KLU. Looser truncation control moved HR3 and HR5
+       by 0.35 to 3 dB and was not taken. The 20 trim runs alone exceed the budget on this
+       machine, so the row ``chain_cpu`` stays open with its best total.
+     - ``make test`` prints every bench's CPU time and the run's total (``benches/cpu_total.py``),
+       and the README records them.
+   * - DR32
+     - ``cap_cmim`` carries no plate parasitic in the kit's model, and the coupling capacitors sit
+       outside the extracted core with no wire estimate. Their bottom plates alone read HR3 of
+       35.44 dB and HR5 of 45.19 dB at tt against 37.2 and 49.1 dB.
+     - major
+     - Each bottom plate's Metal5 area and perimeter capacitance and 8 fF of routing on every net
+       between the core and a capacitor are estimated wire loads in ``cherm_quadrature``, named by
+       ``top_wiring``. The output plates face the transconductors, which read 0.05 dB more HR3
+       than the quad side.
+     - ``chain`` and every bench that holds a quadrature.
+   * - DR33
+     - The kit draws the width and length offsets once per instance whatever its finger count,
+       while the threshold and mobility terms scale with the gate area, so a 44-finger group
+       carries one finger's 1.5% length error, on the schematic and the merged extraction alike.
+     - minor
+     - Stated wherever the mismatch rows are reported and in the ``finger_sigma`` row of
+       ``signoff/pending``. The ten-sample run is pessimistic for the large groups.
+     - README, datasheet, ``signoff/pending``.
+   * - DR34
+     - HR7 and HR9 are stated nowhere. Eight LO phases leave them near 20 log10(7) = 16.9 dB and
+       20 log10(9) = 19.1 dB whatever the weights, and 7 fLO falls in the cable band below fLO
+       0.26 GHz (9 fLO below 0.2 GHz).
+     - minor
+     - The datasheet states HR7 and HR9 from transistor runs of the whole chain at fLO 0.15, 0.25
+       and 0.35 GHz at tt and ss_hot, and how far the codes found at 0.35 GHz hold over the LO
+       range. Until one set of codes holds, the mixer is trimmed per LO band through the trim
+       register.
+     - ``make lo_range`` (bench ``lo_range``, outside CI). ``tests/test_lo_range.py``: an ideal
+       eight-phase mixer reads HR7 of 20 log10(7) and HR9 of 20 log10(9) at 0.35 and 0.15 GHz.
+   * - DR35
+     - In a fresh clone ``make chain`` stopped at once with "there is no file
+       build/extracted/cherm_core.merged.spice", because the target did not build the extracted
+       core that it simulates.
+     - minor
+     - Every make target that simulates the core depends on the merged extraction, which is
+       rebuilt when the layout script or the merge changes.
+     - ``make lo_range`` in a fresh clone built the extraction first (2026-12-20).

@@ -16,9 +16,11 @@ Each entry is a thing that did not work on the way, its cause and the fix. Figur
 
 Three simpler variants of the schematic core were run through `gm_path` at tt, ss_hot, ss_hot_bcs and ff_cold_wcs (2026-12-20), and their gain read as the chain's on the extracted core shifted by the change of g_u. Footers 1.5 um long raise g_u by 11.8% at ss_hot_bcs and 5.7% at ff_cold_wcs, which would put CG at 18.63 and 24.21 dB, a span of 5.58 dB that fits the 6 dB window only with R_F about 4% lower. Headers 1.5 times wider, with the bias replica's header alike, moved g_u by under 1%. Both together read as the footers alone. The shorter footer with a 4% lower R_F was then drawn (the layout script's footer length set to 1.5 um, DRC clean and LVS matched, 1.88 pF of wiring) and run on its extraction in a scratch clone (2026-12-20). The chain read CG of 21.93, 20.14, 20.68 and 23.04 dB at tt, ss_hot, ss_cold and ff_cold, 18.49 dB at ss_hot_bcs and 23.87 dB at ff_cold_wcs, so the gain fit every corner, and HR3 at mid-code rose by about 0.2 dB. But the quads' new source impedance cost the loaded TIA its IF flatness: `if_droop` read -0.120 dB at the crossed corner sf_1v08_hot against -0.1 (-0.126 dB with the footer alone and R_F as built) and -0.065 dB at ss_hot. The change was not taken, because it trades one crossed-corner miss for another.
 
+**Coupling capacitors without plate parasitics.** The kit's `cap_cmim` model carries no plate capacitance, and the 18 coupling capacitors of each quadrature sit outside the extracted core, so the chain had simulated them as ideal. The quadrature now carries each bottom plate's Metal5 area and perimeter capacitance to substrate (48.7 fF on each center output capacitor, 35.5 fF on each outer one, 7.6 and 6.9 fF on the input capacitors) and 8 fF of routing on every net between the core and a capacitor, as estimated wire loads. The nominal chain at tt and mid-code fell from HR3 of 37.2 dB, HR5 of 49.1 dB and CG of 21.68 dB to HR3 of 34.1 dB, HR5 of 44.0 dB and CG of 21.51 dB (`chain` at tt, 2026-12-20). The output capacitors were run with their bottom plates on either side: on the quad inputs HR3 read 34.04 dB, HR5 43.95 dB and CG 21.56 dB, and on the transconductor outputs 34.09, 43.98 and 21.51 dB. The coupling capacitor is a few tens of ohms at 3 fLO, so both sides are nearly one node there, and the plates face the transconductor outputs, which read the higher rejection. The input capacitors face the RF pins, where the source absorbs them and no path sees them alone. The loss adds to the summing-node error that the trim removes, and it stays until the coupling network is drawn and extracted.
+
 ## Bias and TIA
 
-**TIA latched with every node at VDD.** The first common-mode loop drove only the NMOS first-stage loads from a diode on the sense half of the common-mode pair. The operating point settled with outputs and inputs at VDD, because the inputs follow the outputs through R_F and the PMOS input pair was cut off. Loads biased from a fixed diode, a shared tail and NMOS followers all failed to leave the latch. The first-stage loads are now mirrored from the sense diode, so they turn off in the latched state, and the reference half of the common-mode pair feeds the first-stage outputs and lifts them. A 100 ns supply ramp at tt, ss_cold and ff_cold ends with the outputs at VCM.
+**TIA latched with every node at VDD.** The first common-mode loop drove only the NMOS first-stage loads from a diode on the sense half of the common-mode pair. The operating point settled with outputs and inputs at VDD, because the inputs follow the outputs through R_F and the PMOS input pair was cut off. Loads biased from a fixed diode, a shared tail and NMOS followers all failed to leave the latch. The first-stage loads are now mirrored from the sense diode, so they turn off in the latched state, and the reference half of the common-mode pair feeds the first-stage outputs and lifts them. A 100 ns supply ramp at tt, ss_cold and ff_cold ends with the outputs at VCM. The row `startup_tia_cm` now checks both TIAs after a 100 ns and a 10 us ramp at the four corners. At ss_hot, with the outputs and inputs started at VDD at full supply, the TIA leaves the latch within 0.3 us and settles 15.6 mV under VCM (`startup` and a design run at ss_hot, 2026-12-20).
 
 **Common-mode loop crossed far above the differential loop.** With the mirrored loads the common-mode loop crossed at 129 MHz with 30 degrees of margin while the differential loop crossed at 51 MHz. A resistor from the sense node to VCM scaled the loop but brought the latch back. The sense node is now tied to the two TIA inputs through 13 kohm each. The inputs sit at the output common mode at DC, and above a few MHz the shunt holds them, so the sense reads about a fifth of the output swing. Both margins are now 60 degrees or more at every corner (`tia_loop`).
 
@@ -78,6 +80,16 @@ A sixth variant, the output sources 15% smaller with the Miller capacitor as bui
 **Operating point of the chain at ss_cold and ff_cold.** With `rshunt=1e12` the chain's operating point failed gmin and source stepping at ss_cold and ff_cold and fell back to a transient operating point, because the dynamic nodes of the TSPC flip-flops float with the clock low. The chain, the trim session and the LO benches now set `rshunt=1e9`, with which the operating point converges at every corner. One gigaohm to ground leaks a 2 fF dynamic node with a 2 us time constant, far longer than a clock period, and shifts the 200 kohm gate-bias nodes by 0.02%.
 
 **Chain run over its CPU budget.** One chain run took 297 CPU-seconds at tt in the CI run of commit a1995f6, against a budget of 180. With a pulse clock the run needed about 31,000 time points, because each clock edge is a breakpoint. A tanh-shaped clock with the same 40 ps edges cut that to 23,500 and the run by about 15%. Looser tolerances (trtol, abstol, vntol) and a longer maximum step saved nothing. The cost per time point is set by about 500 PSP transistors at some 7 us an evaluation, of which the trim slices of the transconductors and the 12 flip-flops of the LO generator are most. The budget is still missed.
+
+**Chain run over its CPU budget on two cores, three attempts.** The simulations of the CI run of commit 451c695 added up to about 18,400 CPU-seconds, against the 11,000 that two cores finish in about 95 minutes, and 36 chain-length transients made most of them. Each attempt below was compared with the baseline chain at tt (`chain`, 2026-12-20: CG 21.68 dB, HR3 37.23 dB, HR5 49.13 dB, 26,600 time points and 108,800 Newton iterations), in the window from 20 ns, and by the error vector at bins 3 and 5 between the two runs.
+
+1. Looser truncation control. A maximum step of 20 ps with trtol 20 took 38% fewer iterations, but HR3 read 38.10 dB and HR5 46.06 dB. The trapezoidal rule at 20 ps read HR3 of 36.71 dB, HR5 of 51.37 dB and spurs 68 dB under the wanted tone at every empty bin. A charge tolerance of 1e-13 at 10 ps removed every rejected point and took 13% fewer iterations, but read HR5 of 50.99 dB, an error vector of -63 dBc at bin 5, and with a 12 ps step a floor of 66 dB. None holds HR3 and HR5 within 0.3 dB, so the chain keeps the default tolerances and its 10 ps step.
+2. Newton tolerances. The chain takes 4.1 Newton iterations per time point, and reltol 2e-3, abstol 1e-9 with vntol 1e-5, and abstol 1e-10 with chgtol 1e-13 left that at 4.1 to 4.2 (60 ns runs at tt), so the tolerances do not set it.
+3. Less simulated time and cheaper factoring. The window opens at 20 ns, where CG, HR3 and HR5 agree with the 40 ns window within 0.001, 0.011 and 0.026 dB and the guard bins read 86.5 dB (at 10 ns they read 67 dB, at 15 ns 86.1 dB). The settle floor is read inside the chain run at IF bins 1 and 4, which no tone reaches, so the four runs without harmonic tones are gone. The core bench reads its gain over 32 LO cycles, like the model's agreement run. The chain runs use KLU, which took the same time points as the default solver, agreed within 1 nV and took 5% less CPU over 60 ns. The resulting total is in the README, from the CI run that made it.
+
+The floor read inside the chain was checked against the run that it replaces. With the quad-input resistors removed, so that the quad inputs have no DC path, the chain reads 47.1 dB at bins 1 and 4 and the floor deck 51.3 dB at bins 3 and 5 (tt, 2026-12-20), and both miss the 75 dB of `settle_floor`. With the resistors in place the chain reads 86.5 dB at tt, where the floor deck read 99.8 dB in the CI run of commit 451c695, because bins 1 and 4 also carry second- and third-order products of the tones.
+
+The CPU time of one run also depends on the machine and its load. Six copies of a 30 ns chain run side by side took 123 CPU-seconds each, and two side by side 103 (tt, 2026-12-20), so eight busy cores cost about a fifth more than four. The same chain took 568 CPU-seconds on the machine of the CI run of commit 451c695 and about 800 on this one.
 
 **Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. A run of the nominal chain at tt to 400 ns (`drift` in a design configuration, 2026-12-20) read HR3 of 42.8 and 39.3 dB on I and Q from 40 ns and 40.6 and 40.7 dB from 217 ns, and IRR of 65.6 against 87.5 dB. The same run saved the bias nodes. The operating point leaves every LO line low, because the TSPC nodes float, so all quads are off and the quad side of each output coupling capacitor sits near 60 mV. The first LO cycles pull those plates to VCM and the summing nodes dip to 225 mV, which kicks the transconductor outputs from 722 to 858 mV. The NMOS self-bias loop (200 kohm into the 1 pF input coupling, against the 8.5 pF output coupling) then rings down to 692 mV at 80 ns and settles at 722 mV by 240 ns. The quad inputs now have a DC path to VCM, so the operating point starts them where they run. See the next note for the resistor sizes.
 
