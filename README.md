@@ -140,23 +140,20 @@ A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finge
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with OSDI, Magic, KLayout and netgen, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and scipy (pytest for the tests, matplotlib for the plots), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
-Simulate the whole chain at typical and print its figures:
+Simulate the whole chain at typical and print its figures, then run the tests and the whole sign-off:
 
 ```
 make chain
+make test
 ```
+
+`make chain` builds the drawn core and its extraction first when `build/` does not hold them, as every target that simulates the core does. `make test` runs the pytest cases of the model and measurement code, the layout and its extraction, then `signoff run` whole on `signoff/cherm.toml` and on `signoff/cherm_core.toml`, and ends by printing the CPU time of every bench with the run's total (`benches/cpu_total.py`) and the pending list.
 
 Draw the quadrature core into `build/layout/`, then extract it and merge its parallel fingers into the netlist that the benches simulate (`build/extracted/cherm_core.merged.spice`):
 
 ```
 make layout
 make extract
-```
-
-Run the tests (the pytest cases of the model and measurement code, the layout and its extraction, then `signoff run` whole on `signoff/cherm.toml` and on `signoff/cherm_core.toml`):
-
-```
-make test
 ```
 
 Run the trim register's testbenches, or take it through the OpenROAD flow:
@@ -166,20 +163,20 @@ make logic
 make flow
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner, and `make bench BENCH=two_tone` the in-band two-tone test of the whole chain. `make records` writes the model's records over the LO range and temperature to `build/records/`, and `make plots PLOTFLAGS='--label "..."'` redraws the datasheet's plots from the runs under `build/` (name the run in the label). The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner, and `make bench BENCH=two_tone` the in-band two-tone test of the whole chain. `make records` writes the model's records over the LO range and temperature to `build/records/`, `make lo_range` runs the whole chain over the LO range at tt and ss_hot into `build/lo_range/` (six cores for about an hour), and `make plots PLOTFLAGS='--label "..."'` redraws the datasheet's plots from the runs under `build/` (name the run in the label). The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
 ## Testbenches
 
 | bench | kind | what it prints |
 |---|---|---|
-| `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q, CPU time, time points per LO cycle, Newton iterations per point |
-| `floor` | deck and post script | the chain with the harmonic tones removed: output at bins 3 and 5 below the wanted tone, CG |
-| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3, HR5 and IRR after trim, clip flag, chain runs used |
+| `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q, the floor at IF bins 1 and 4, CPU time, time points, Newton iterations per point |
+| `floor` | deck and post script | the chain with the harmonic tones removed: output at bins 3 and 5 below the wanted tone, CG, design use only |
+| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3, HR5 and IRR after trim, clip flag, chain runs used, CPU time and time points |
 | `trim_hold` | command | nominal chain trimmed at the corner's temperature, then held at -20 and 85 C, design use only |
 | `noise` | command | DSB NF estimate at 1 MHz IF with each contribution and the OTA's noise gain |
 | `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz, with a real quadrature as the load |
 | `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
-| `startup` | deck | start-up time of the transconductors' finger current (each quadrature's supply over its 410 input PMOS at mid-code) from a supply ramp, start-up branch current at the end |
+| `startup` | deck | start-up time of the transconductors' finger current (each quadrature's supply over its 410 input PMOS at mid-code) from a 100 ns supply ramp, start-up branch current at the end, each TIA's output common mode against VCM after that ramp and after a 10 us ramp, and the finger currents against the solved point after the slow ramp |
 | `lo_recovery` | deck | clocks from each of the eight invalid counter states to the valid Johnson cycle |
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
 | `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only, on the schematic core |
@@ -187,20 +184,22 @@ make flow
 | `model` | command | block data of the model, the model's and a 32-cycle chain run's conversion gain and their difference, HR3 after trim over 200 mismatch draws, IIP3 |
 | `two_tone` | deck and post script | IM3 and IIP3 of the whole chain with two 10 mV tones at fLO + 21.9 and 32.8 MHz, design use only |
 | `records` | command | the model over the LO range and temperature, design use only, through `make records` |
+| `lo_range` | command | the whole chain at fLO 0.15, 0.25 and 0.35 GHz with tones at the third, fifth, seventh and ninth harmonics, at mid-code and with the codes solved at 0.35 GHz, design use only, through `make lo_range` |
 | `logic` | command, no corners | failed checks of the trim register's self-checking testbench, unknown outputs after reset |
 | `flow` | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, routing and antenna violations |
 
-`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `trim_hold`, `lo_timing`, `gm_path`, `gm_match`, `two_tone` or `records`, so they run only with `make bench` or their own make targets. The library of `signoff/cherm.toml` lists the parents `cherm_tia` and `cherm_lo` beside their leaves, because signoff takes a deck's cells from what the deck instantiates, and a trial with only the leaves listed and the parents included stopped with "the deck of bench lo_recovery does not instantiate cherm_lo_inv, cherm_lo_dff". Neither parent has a layout, so no listed parent hides a child's layout. Besides the locked rows, the configuration holds rows of its own:
+`signoff run` runs every bench that a row uses, at every corner of that row. No row uses `floor`, `trim_hold`, `lo_timing`, `gm_path`, `gm_match`, `two_tone`, `records` or `lo_range`, so they run only with `make bench` or their own make targets. Every bench that a row uses prints its own CPU time (a `cpu_s` figure, from ngspice's usage report for a deck and from the process and its simulators for a command), and `benches/cpu_total.py` adds them up. The library of `signoff/cherm.toml` lists the parents `cherm_tia` and `cherm_lo` beside their leaves, because signoff takes a deck's cells from what the deck instantiates, and a trial with only the leaves listed and the parents included stopped with "the deck of bench lo_recovery does not instantiate cherm_lo_inv, cherm_lo_dff". Neither parent has a layout, so no listed parent hides a child's layout. Besides the locked rows, the configuration holds rows of its own:
 
 | row | figure | limit | why |
 |---|---|---|---|
 | lo_recovery | worst clocks to the valid cycle over the eight invalid states | 5 or less | every power-up state must join the valid cycle |
 | lo_sequence | valid sequence held for eight clocks after recovery | 1 | |
 | if_droop | loaded TIA response at bin 2 relative to DC | -0.1 dB or more | the wanted bin sits on the flat part of the IF response |
-| settle_floor | output at bins 3 and 5 with those tones removed, below the wanted tone | 75 dB or more | a floor 20 dB under a 55 dB reading moves it by at most 0.9 dB, so a slow node that comes back shows here |
+| settle_floor | output of the chain at IF bins 1 and 4, which no tone reaches, below the wanted tone | 75 dB or more | a floor 20 dB under a 55 dB reading moves it by at most 0.9 dB, so a slow node that comes back shows here. With the quad inputs' DC path removed the chain reads 47.1 dB there and the `floor` deck 51.3 dB at bins 3 and 5 (tt, 2026-12-20), so the chain's own bins catch what the separate run caught |
+| startup_tia_cm | worst output common-mode error of the I and Q TIAs against VCM after the 100 ns and the 10 us supply ramps | 50 mV or less | the finger current that the start-up row times is AC-coupled from the TIAs, so a TIA latched at a rail passes that row. A latched TIA sits 270 mV or more from VCM, and a working one settled within 16 mV at the four corners and 33 mV at the crossed corners (`startup`, 2026-12-20) |
 | hr5_post, irr_post | HR5 and IRR with the trim codes applied, every sample | 30 dB or more | the trim must cost no other figure |
 
-The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 40 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output.
+The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 20 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output. The window from 20 ns reads CG, HR3 and HR5 within 0.001, 0.011 and 0.026 dB of the window from 40 ns on the same run (tt, 2026-12-20), and the chain's own IF bins 1 and 4, which no tone reaches, guard the settling at every corner (`settle_floor`). The core bench and the model's agreement run read the wanted tone alone over 32 LO cycles, where it sits on bin 1.
 
 The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run of the loaded TIA in a short session of its own, and solves the two real code steps of each quadrature. It applies the codes with `alter` in the same ngspice session as the mid-code run, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
 
