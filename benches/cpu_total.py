@@ -17,11 +17,11 @@ class TotalError(ValueError):
 
 
 def run_folders(root):
-    """Every folder under root's spec folders in which signoff ran a deck or a command.
+    """Every folder under root's spec folders in which signoff ran a deck (run.sp) or a command.
 
     Layout, extraction and flow tools keep their own logs elsewhere in the output folder.
     """
-    return sorted({path.parent for name in ("run.log", "command.log") for path in Path(root).rglob(name)
+    return sorted({path.parent for name in ("run.sp", "command.log") for path in Path(root).rglob(name)
                    if "spec" in path.relative_to(root).parts})
 
 

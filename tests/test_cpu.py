@@ -24,7 +24,7 @@ def runs(tmp_path, figures):
     for index, text in enumerate(figures):
         folder = tmp_path / "spec" / f"bench{index % 2}" / f"corner{index}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text("ngspice log\n")
+        (folder / "run.sp").write_text("* deck\n")
         (folder / "post.log").write_text(text)
     return tmp_path
 
