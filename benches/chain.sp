@@ -19,5 +19,10 @@ let vq = v(qp) - v(qn)
 let vrf = v(rfp) - v(rfn)
 let psupply = -v(vdd) * i(vdd)
 wrdata chain.txt vi vq vrf psupply
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -98,5 +98,10 @@ rusage all
 let vi = v(ip) - v(in)
 let vrf = v(rfp) - v(rfn)
 wrdata wanted.txt vi vrf
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
-from benches.usage import UsageError, ngspice_cpu  # noqa: E402
+from benches.usage import UsageError, process_cpu  # noqa: E402
 from benches.trim import EARLY_STEP, IF_PROBE, LATE_STEP, OUTPUTS, TRIM_SOURCES, apply_codes, if_phases  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
@@ -86,15 +86,15 @@ def circuit(plan, text):
     return text
 
 
-def usage(text):
-    """CPU seconds and time points from the output of rusage all."""
+def usage(text, pid):
+    """CPU seconds of a running session and the time points from its output of rusage all."""
     match = re.search(r"Transient timepoints\s*=\s*([0-9]+)", text)
     if not match:
         raise SimulationError("no 'Transient timepoints' in the rusage output")
     try:
-        return {"cpu": ngspice_cpu(text), "points": float(match.group(1))}
-    except UsageError as error:
-        raise SimulationError(str(error)) from error
+        return {"cpu": process_cpu(pid), "points": float(match.group(1))}
+    except (UsageError, OSError) as error:
+        raise SimulationError(f"CPU time of ngspice process {pid}: {error}") from error
 
 
 def tia_response(folder, flo_values):
@@ -156,7 +156,7 @@ class Sweep:
                 apply_codes(session, codes, self.vdd)
             session.run("set wr_singlescale", "set wr_vecnames", f"save {SAVED}",
                         f"tran 2p {stop_time(plan) * 1e9:.1f}n 0 10p")
-            spent = usage(session.run("rusage all"))
+            spent = usage(session.run("rusage all"), session.process.pid)
             session.run("let vi = v(ip) - v(in)", "let vq = v(qp) - v(qn)", "let vrf = v(rfp) - v(rfn)",
                         "let psupply = -v(vdd) * i(vdd)", f"wrdata {tag}.txt {' '.join(VECTORS)}")
             run_time, vectors = read_wrdata(folder / f"{tag}.txt", VECTORS)

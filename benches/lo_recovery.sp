@@ -183,5 +183,10 @@ end
 echo "lo_recover_clocks = $worst"
 echo "lo_sequence_ok = $all_ok"
 rusage all
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

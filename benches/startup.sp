@@ -185,5 +185,10 @@ let cm_all[3] = cm_q_mv
 let tia_cm_error_mv = vecmax(abs(cm_all))
 echo "tia_cm_error_mv = $&tia_cm_error_mv"
 rusage all
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -54,5 +54,10 @@ meas ac corner_hz when zt_mag=0.7071*zt_dc fall=1
 let if_corner_mhz = corner_hz/1e6
 echo "if_corner_mhz = $&if_corner_mhz"
 rusage all
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -121,5 +121,10 @@ echo "cm_lg_dc_db = $&cm_lg_dc_db"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 rusage all
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -25,5 +25,10 @@ let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let vrf = v(rfp) - v(rfn)
 wrdata two_tone.txt vi vq vrf
+
+* report the simulator's own CPU time, which its usage report does not give
+set simulator = $$
+echo "simulator process status:"
+shell cat /proc/$simulator/stat
 .endc
 .end

@@ -1,23 +1,37 @@
 """CPU figures of the benches and their total."""
 
+import os
+import time
 from pathlib import Path
 
 import pytest
 
 from benches import cpu_total
-from benches.usage import UsageError, ngspice_cpu
+from benches.usage import UsageError, ngspice_cpu, process_cpu
 
 CASES = Path(__file__).parent / "cases" / "cpu"
 
 
-def test_usage_reads_the_last_report_of_a_session():
-    # the reports of one session are cumulative, so the last one holds every run
-    assert ngspice_cpu(CASES / "usage_two_runs.log") == pytest.approx(253.0)
+def test_usage_reads_user_and_system_time_of_the_last_status():
+    # the status is cumulative over the process, so the last one holds every run, and ngspice's
+    # own analysis time, which is wall-clock time, is never read
+    ticks = os.sysconf("SC_CLK_TCK")
+    assert ngspice_cpu(CASES / "usage_two_runs.log") == pytest.approx(25300 / ticks)
 
 
-def test_usage_without_an_analysis_time_fails():
-    with pytest.raises(UsageError, match="Total analysis time"):
+def test_usage_without_a_process_status_fails():
+    with pytest.raises(UsageError, match="no ngspice process status"):
         ngspice_cpu(CASES / "usage_no_analysis.log")
+
+
+def test_garbled_process_status_fails():
+    with pytest.raises(UsageError, match="unreadable"):
+        ngspice_cpu(CASES / "usage_garbled.log")
+
+
+def test_a_running_process_reads_its_own_cpu_time():
+    spent = process_cpu(os.getpid())
+    assert 0 < spent < time.process_time() + 1
 
 
 def runs(tmp_path, figures):

@@ -1,6 +1,8 @@
 """Seventh- and ninth-harmonic tones, the LO range bench's circuit and its tables."""
 
+import os
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -128,14 +130,15 @@ def test_garbled_circuit_fails(old, new, message):
 
 
 def test_usage_reads_cpu_and_time_points():
-    spent = usage((CASES / "rusage_all.txt").read_text())
-    assert spent == {"cpu": pytest.approx(0.0222124), "points": 2008}
+    spent = usage((CASES / "rusage_all.txt").read_text(), os.getpid())
+    assert spent["points"] == 2008
+    assert 0 < spent["cpu"] < time.process_time() + 1
 
 
 def test_usage_without_time_points_fails():
     text = (CASES / "rusage_all.txt").read_text().replace("Transient timepoints", "Transient steps")
     with pytest.raises(SimulationError, match="timepoints"):
-        usage(text)
+        usage(text, os.getpid())
 
 
 def test_table_reads_every_lo_and_code_set():
