@@ -85,11 +85,11 @@ A sixth variant, the output sources 15% smaller with the Miller capacitor as bui
 
 1. Looser truncation control. A maximum step of 20 ps with trtol 20 took 38% fewer iterations, but HR3 read 38.10 dB and HR5 46.06 dB. The trapezoidal rule at 20 ps read HR3 of 36.71 dB, HR5 of 51.37 dB and spurs 68 dB under the wanted tone at every empty bin. A charge tolerance of 1e-13 at 10 ps removed every rejected point and took 13% fewer iterations, but read HR5 of 50.99 dB, an error vector of -63 dBc at bin 5, and with a 12 ps step a floor of 66 dB. None holds HR3 and HR5 within 0.3 dB, so the chain keeps the default tolerances and its 10 ps step.
 2. Newton tolerances. The chain takes 4.1 Newton iterations per time point, and reltol 2e-3, abstol 1e-9 with vntol 1e-5, and abstol 1e-10 with chgtol 1e-13 left that at 4.1 to 4.2 (60 ns runs at tt), so the tolerances do not set it.
-3. Less simulated time and cheaper factoring. The window opens at 20 ns, where CG, HR3 and HR5 agree with the 40 ns window within 0.001, 0.011 and 0.026 dB and the guard bins read 86.5 dB (at 10 ns they read 67 dB, at 15 ns 86.1 dB). The settle floor is read inside the chain run at IF bins 1 and 4, which no tone reaches, so the four runs without harmonic tones are gone. The core bench reads its gain over 32 LO cycles, like the model's agreement run. The chain runs use KLU, which took the same time points as the default solver, agreed within 1 nV and took 5% less CPU over 60 ns. The resulting total is in the README, from the CI run that made it.
+3. Less simulated time and cheaper factoring. The window opens at 20 ns, where CG, HR3 and HR5 agree with the 40 ns window within 0.001, 0.011 and 0.026 dB and the guard bins read 86.5 dB (at 10 ns they read 67 dB, at 15 ns 86.1 dB). The settle floor is read inside the chain run at IF bins 1 and 4, which no tone reaches, so the four runs without harmonic tones are gone. The core bench reads its gain over 32 LO cycles, like the model's agreement run. The chain runs use KLU, which took the same time points as the default solver, agreed within 1 nV and halved the factoring time, 5% of the run over 60 ns. The resulting total is in the README, from the CI run that made it.
 
 The floor read inside the chain was checked against the run that it replaces. With the quad-input resistors removed, so that the quad inputs have no DC path, the chain reads 47.1 dB at bins 1 and 4 and the floor deck 51.3 dB at bins 3 and 5 (tt, 2026-12-20), and both miss the 75 dB of `settle_floor`. With the resistors in place the chain reads 86.5 dB at tt, where the floor deck read 99.8 dB in the CI run of commit 451c695, because bins 1 and 4 also carry second- and third-order products of the tones.
 
-The CPU time of one run also depends on the machine and its load. Six copies of a 30 ns chain run side by side took 123 CPU-seconds each, and two side by side 103 (tt, 2026-12-20), so eight busy cores cost about a fifth more than four. The same chain took 568 CPU-seconds on the machine of the CI run of commit 451c695 and about 800 on this one.
+ngspice's usage report gives wall-clock time, not CPU time: a short chain run on a machine with ten simulators on eight cores read 47.0 s of analysis time for 33.5 s of user and system time (2026-12-20). The chain's CPU figures in earlier records, 568 s in the CI run of commit 451c695 among them, are therefore wall-clock times, which match the CPU time only while no more simulators run than cores. Every deck now prints its simulator's process status at its end, and `benches/usage.py` reads user and system time from it. The trim, model and noise benches always took their figures from the operating system's count of their simulators' CPU time, and their 946 to 1136 CPU-seconds a trim sample in that CI run put one chain run near 500 CPU-seconds.
 
 **Chain window before the bias nodes settle.** The gate-bias nodes of the transconductors settle with a time constant near 200 ns once the LO starts, and the window opens 40 ns after reset. A run of the nominal chain at tt to 400 ns (`drift` in a design configuration, 2026-12-20) read HR3 of 42.8 and 39.3 dB on I and Q from 40 ns and 40.6 and 40.7 dB from 217 ns, and IRR of 65.6 against 87.5 dB. The same run saved the bias nodes. The operating point leaves every LO line low, because the TSPC nodes float, so all quads are off and the quad side of each output coupling capacitor sits near 60 mV. The first LO cycles pull those plates to VCM and the summing nodes dip to 225 mV, which kicks the transconductor outputs from 722 to 858 mV. The NMOS self-bias loop (200 kohm into the 1 pF input coupling, against the 8.5 pF output coupling) then rings down to 692 mV at 80 ns and settles at 722 mV by 240 ns. The quad inputs now have a DC path to VCM, so the operating point starts them where they run. See the next note for the resistor sizes.
 
