@@ -94,7 +94,7 @@ The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. Wi
 
 The trim moves the gain of each outer path by 1/60 of the path per code step, from 44 to 75 fingers (codes 0 to 31, 1 finger a step). One step moves the third-harmonic residual by 1.96e-3 of the wanted signal, which is HR3 of 54.1 dB, along an axis at -135 degrees (early path) or +135 degrees (late path). The two axes are at right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal, HR3 of 57.2 dB or better with exact slices.
 
-Trim each quadrature once, at 27 C and the LO frequency that you use most:
+Trim each quadrature at 27 C, once for each LO band that you use (see LO range below):
 
 1. Reset the register (RESET_N low, then high with SCLK idle). Every word is at mid-code and RST is asserted.
 2. Shift in the mid-code frame 0x84210 and strobe SLOAD. This also releases RST, and the divider starts.
@@ -105,14 +105,37 @@ Trim each quadrature once, at 27 C and the LO frequency that you use most:
 
 A frame is 20 bits, shifted in MSB first in the order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. Change SDATA and SLOAD between 0.5 and 5 ns after a rising edge of SCLK. The register samples SLOAD on the next rising edge, and when it is high it loads all 20 outputs together and does not shift, so the pins stay static while a frame is shifted in. The first load after reset releases RST.
 
-For example, the nominal extracted mixer trims to early 21 and late 11 on both quadratures. The words are 10101 and 01011, the frame is 10101 01011 10101 01011, and you shift in 0xAAEAB.
+For example, the nominal mixer at tt and fLO 0.35 GHz trims to early 23 and late 9 on both quadratures (`lo_range` at tt, 2026-12-20). The words are 10111 and 01001, the frame is 10111 01001 10111 01001, and you shift in 0xBA6E9.
 
 | code | early word | late word | frame |
 |---|---|---|---|
 | mid-code | 10000 | 10000 | 0x84210 |
-| early 21, late 11 on I and Q | 10101 | 01011 | 0xAAEAB |
+| early 23, late 9 on I and Q | 10111 | 01001 | 0xBA6E9 |
 
-The codes found at 27 C held HR3 at 58.3 dB at -20 C and 62.6 dB at 85 C on the extracted core (`trim_hold` at tt, commit 3366d22, 2026-12-20).
+The codes found at 27 C held HR3 at 58.3 dB at -20 C and 62.6 dB at 85 C on the extracted core (`trim_hold` at tt, commit 3366d22, 2026-12-20, before the coupling network's wire loads were added).
+
+## LO range
+
+One set of codes does not hold over the whole LO range. The codes solved at fLO 0.35 GHz hold HR3 of 56.7 dB or more down to 0.25 GHz, but only 49.3 dB at 0.15 GHz at tt and 47.5 dB at ss_hot. Until one set holds, trim per LO band: run the trimming procedure at the centre of each band, keep each band's frame in your controller, and shift that frame in and strobe SLOAD when you retune into the band. The register loads all 20 trim pins at once and asserts RST only from RESET_N, so the divider keeps running. Two bands, 0.15 to 0.25 GHz and 0.25 to 0.35 GHz, are the fewest that the runs below allow. The codes of a trim at the lower band's own centre were not run.
+
+Eight LO phases cannot reject the seventh and ninth LO harmonics, whatever the path weights. A carrier near 7 fLO reaches the output with HR7 of 16.9 to 17.7 dB and one near 9 fLO with HR9 of 18.9 to 20.2 dB, close to the 16.9 and 19.1 dB of an ideal eight-phase mixer. The cable band reaches 7 fLO for fLO below about 0.26 GHz and 9 fLO below about 0.2 GHz, so there you must attenuate the band near 7 fLO and 9 fLO ahead of the mixer or cancel it in the receiver's digital back end.
+
+| fLO (GHz) | corner | codes (early, late) | CG (dB) | HR3 (dB) | HR5 (dB) | HR7 (dB) | HR9 (dB) | IRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 0.35 | tt | mid-code | 21.51 | 34.1 | 44.0 | 17.11 | 19.34 | 93.6 |
+| 0.35 | tt | 23, 9 | 21.55 | 56.8 | 45.7 | 17.15 | 19.29 | 94.3 |
+| 0.25 | tt | mid-code | 21.57 | 34.6 | 42.9 | 16.88 | 18.92 | 86.1 |
+| 0.25 | tt | 23, 9 | 21.61 | 63.1 | 47.5 | 16.92 | 18.88 | 85.4 |
+| 0.15 | tt | mid-code | 21.62 | 35.2 | 41.9 | 16.90 | 18.98 | 80.3 |
+| 0.15 | tt | 23, 9 | 21.67 | 49.3 | 49.2 | 16.94 | 18.96 | 80.9 |
+| 0.35 | ss_hot | mid-code | 19.48 | 34.3 | 49.3 | 17.60 | 20.24 | 71.7 |
+| 0.35 | ss_hot | 24, 10 | 19.59 | 58.9 | 41.8 | 17.67 | 20.20 | 71.1 |
+| 0.25 | ss_hot | mid-code | 19.56 | 35.0 | 47.1 | 17.02 | 19.16 | 89.7 |
+| 0.25 | ss_hot | 24, 10 | 19.66 | 56.7 | 43.3 | 17.06 | 19.12 | 90.2 |
+| 0.15 | ss_hot | mid-code | 19.62 | 36.1 | 44.4 | 16.87 | 18.90 | 88.0 |
+| 0.15 | ss_hot | 24, 10 | 19.73 | 47.5 | 45.9 | 16.91 | 18.87 | 88.6 |
+
+The table comes from the `lo_range` bench (`make lo_range` on commit 91deedf, 2026-12-20), which runs the whole chain with the extracted core and the coupling network's wire loads, without mismatch, with 10 mV tones at the wanted frequency and near 3, 5, 7 and 9 fLO on IF bins 2, 3, 5, 8 and 10 of fLO/64. HR figures are the lower of I and Q, and CG is that of I. The codes are those that the trim bench's solver finds from the run at 0.35 GHz and mid-code, held at the lower LO frequencies, at each corner's own temperature. HR7 and HR9 are read at bins 8 and 10, where the loaded TIA is up to 0.66 and 1.28 dB under the wanted bin at ss_hot and 0.35 GHz, which raises them by that much over a reading at the wanted bin.
 
 ## Trim register
 
@@ -149,7 +172,7 @@ The eight LO phases at the switch gates with a 2.8 GHz clock (`lo_timing` at tt 
 
 ![Gain and rejection over the LO range](lo_range.png)
 
-Conversion gain, and HR3 and HR5 without mismatch, over the LO range from the model at tt, ss_hot and ff_cold (`make records` on commit e70f87b, 2026-12-20). The model reads HR3 at mid-code near 51 dB at 0.35 GHz, against 37.3 dB on the transistors, because its frozen-LO block data does not see the paths' interaction through the shared summing node. Read the mid-code curves for their trend over the LO range, and the dotted curves for how far the codes found at 0.35 GHz carry to lower LO frequencies.
+Conversion gain and harmonic rejection without mismatch over the LO range. The lines are the model at tt, ss_hot and ff_cold (`make records` on commit 91deedf, 2026-12-20), and the markers the whole chain on transistors at tt and ss_hot (`make lo_range` on commit 91deedf, 2026-12-20), at mid-code and with the codes solved at 0.35 GHz. The model reads HR3 at mid-code of 48 to 54 dB, against 34 to 36 dB on the transistors, because its frozen-LO block data does not see the paths' interaction through the shared summing node, so read its curves for their trend only. HR7 and HR9 sit on the 20 log10(7) and 20 log10(9) lines of an ideal eight-phase mixer.
 
 ![Quadrature core layout](cherm_core_layout.png)
 
