@@ -132,7 +132,9 @@ The trim was also held over temperature on the extracted core of commit 3366d22 
 
 On the schematic core of commit f537807 the same bench read 59.2, 59.8 and 57.7 dB of HR3 at -20, 27 and 85 C, with codes early 20 and late 13.
 
-The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm on the same cells. The TIA's output sources were made smaller afterwards, and the chain was not run with two tones again. The model records (`make records` on commit e70f87b, 2026-12-20, 707 to 754 CPU-s a corner) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 59.0, 60.7 and 61.2 dB at -20, 27 and 85 C. The model's mid-code HR3 is near 51 dB there, not the transistors' 37.3 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
+The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm on the same cells. The TIA's output sources were made smaller afterwards, and the chain was not run with two tones again. The model records (`make records` on commit 91deedf, 2026-12-20, with the coupling network's wire loads) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 61.5, 61.8 and 61.6 dB at -20, 27 and 85 C. The model's mid-code HR3 is 49.2 dB there, not the transistors' 34.1 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
+
+The whole chain was run over the LO range on transistors once (`make lo_range` on commit 91deedf, 2026-12-20, tt and ss_hot, extracted core, no mismatch, six chain runs a corner with three at a time, about 50 minutes of wall time). At mid-code HR3 reads 34.1 to 36.1 dB from 0.15 to 0.35 GHz, HR7 16.87 to 17.67 dB and HR9 18.87 to 20.24 dB. The codes solved at 0.35 GHz (early 23 and late 9 at tt, 24 and 10 at ss_hot) hold HR3 of 56.8 and 58.9 dB there, 63.1 and 56.7 dB at 0.25 GHz and 49.3 and 47.5 dB at 0.15 GHz, so one set of codes does not cover the LO range and the datasheet asks for a trim per LO band. The datasheet's LO range section tables every point.
 
 A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
 
