@@ -21,7 +21,7 @@ The RF input drives six inverter transconductors built from identical fingers at
 
 Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
-The top level `cherm` and every block but the core are schematics, simulated with junction areas and estimated wire loads. The wiring between blocks that no layout covers is estimated in `cells/cherm.sp` as 60 fF on each RF input, across the six transconductors, and 20 fF on each LO line from the buffers to the core, whose own LO wiring is extracted.
+The top level `cherm` and every block but the core are schematics, simulated with junction areas and estimated wire loads. The wiring between blocks that no layout covers is estimated in `cells/cherm.sp` as 60 fF on each RF input, across the six transconductors, and 20 fF on each LO line from the buffers to the core, whose own LO wiring is extracted. The coupling capacitors carry their bottom plates' Metal5 capacitance to substrate (48.7 fF on each center and 35.5 fF on each outer output capacitor, on the transconductor side, and 7.6 or 6.9 fF on each input capacitor, on the RF side) and 8 fF of routing on every net between the core and a capacitor, in `cells/cherm_quadrature.sp`, because the kit's `cap_cmim` model has no plate parasitic. They cost the nominal chain about 3 dB of HR3 and 5 dB of HR5 at mid-code (Design failures, Coupling capacitors without plate parasitics).
 
 Phase phi below is the LO square wave delayed by phi/360 of a period from the retimed Q0.
 
@@ -62,39 +62,42 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 451c695 (`.ci/run`, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), and the bias, LO generator and TIAs on their schematics. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 27 of 27 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. `make test` took 3011 s of wall time on eight cores. What is still open is a budget of the plan, a finding of the crossed corners, the unmet stretch row or the top level's wire estimates, listed in `signoff/pending`, which CI prints after the verdicts. The commits after 451c695 change only documents, plots and the text of `signoff/pending`.
+The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.68 (+2.32) | 19.66 (+1.66) | 20.53 (+2.53) | 22.86 (+1.14) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.68 (+2.32) | 19.66 (+1.66) | 20.52 (+2.52) | 22.86 (+1.14) |
-| function_tt, function, IRR (dB) | 30 or more | extracted core | 92.7 (+62.7) | 70.3 (+40.3) | 70.7 (+40.7) | 88.0 (+58.0) |
+| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.35 (+2.35) | 22.70 (+1.30) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.34 (+2.34) | 22.70 (+1.30) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 93.7 (+63.7) | 71.3 (+41.3) | 71.2 (+41.2) | 92.8 (+62.8) |
 | power (mW) | 30 or less | extracted core | 15.3 (+14.7) | | | |
-| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 8.92 (+4.08) | 10.95 (+2.05) | 9.55 (+3.45) | 7.93 (+5.07) |
-| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 65.9 (+10.9) | 70.8 (+15.8) | 61.4 (+6.4) | 64.8 (+9.8) |
-| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.6 (+17.6) | 75.3 (+20.3) | 68.9 (+13.9) | 71.5 (+16.5) |
-| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.37 (+0.63) | 1.42 (+0.58) | 1.52 (+0.48) | 1.20 (+0.80) |
-| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.21 (+0.49) | 0.41 (+0.29) | 0.16 (+0.54) | 0.21 (+0.49) |
-| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.19 (+7.19) | -1.56 (+3.44) | +2.40 (+7.40) | +3.80 (+8.80) |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 9.15 (+3.85) | 11.28 (+1.72) | 9.89 (+3.11) | 8.10 (+4.90) |
+| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 65.0 (+10.0) | 70.0 (+15.0) | 60.6 (+5.6) | 63.9 (+8.9) |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.2 (+17.2) | 74.9 (+19.9) | 68.5 (+13.5) | 71.1 (+16.1) |
+| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.38 (+0.62) | 1.43 (+0.57) | 1.54 (+0.46) | 1.21 (+0.79) |
+| startup_tia_cm, TIA output common mode after both ramps (mV) | 50 or less | TIA and bias schematics, extracted core as load | 1.72 (+48.28) | 15.60 (+34.40) | 7.47 (+42.53) | 0.87 (+49.13) |
+| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.26 (+0.44) | 0.48 (+0.22) | 0.23 (+0.47) | 0.23 (+0.47) |
+| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.30 (+7.30) | -1.47 (+3.53) | +2.48 (+7.48) | +3.94 (+8.94) |
 | lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
 | lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
-| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.041 (+0.059) | -0.030 (+0.070) | -0.065 (+0.035) | +0.003 (+0.103) |
-| settle_floor, output at bins 3 and 5 without those tones (dB) | 75 or more | extracted core | 99.8 (+24.8) | 91.0 (+16.0) | 89.6 (+14.6) | 100.2 (+25.2) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.68 (+2.32) | 19.67 (+1.67) | 20.53 (+2.53) | 22.86 (+1.14) |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.038 (+0.062) | -0.025 (+0.075) | -0.059 (+0.041) | +0.004 (+0.104) |
+| settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 86.0 (+11.0) | 79.0 (+4.0) | 83.6 (+8.6) | 84.7 (+9.7) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.35 (+2.35) | 22.70 (+1.30) |
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
-| hr3_pre, HR3 at mid-code (dB) | 30 or more | 35.70 (sample 3) | 35.70 to 36.91 | 5.70 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 45.82 (sample 9) | 45.82 to 53.53 | 15.82 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 52.65 (sample 8) | 52.65 to 63.68 | 7.65 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 39.89 (sample 3) | 39.89 to 48.45 | 9.89 |
-| irr_post, IRR after trim (dB) | 30 or more | 42.13 (sample 8) | 42.13 to 57.91 | 12.13 |
+| hr3_pre, HR3 at mid-code (dB) | 30 or more | 33.00 (sample 3) | 33.00 to 33.84 | 3.00 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 41.67 (sample 9) | 41.67 to 46.27 | 11.67 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 52.37 (sample 7) | 52.37 to 59.25 | 7.37 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 39.61 (sample 3) | 39.61 to 45.69 | 9.61 |
+| irr_post, IRR after trim (dB) | 30 or more | 41.01 (sample 3) | 41.01 to 57.56 | 11.01 |
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 21 and 23 on the early paths and between 10 and 13 on the late paths, about four steps either side of mid-code (16), because the nominal extracted chain reads HR3 of 37.2 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.12 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area. A 44-finger group therefore carries the 1.5% length error of a single 0.13 um finger, on the schematic and on the merged extraction alike, and these ten samples are pessimistic for the large groups.
 
-The model's stretch row for HR3 after trim over 200 draws reads 53.62 dB at tt, against 55 dB, with a median of 59.93 dB, 54.66 dB with exact slices, HR5 and IRR after trim of 46.26 and 40.19 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 23 and 25 on the early paths and between 8 and 11 on the late paths, seven steps either side of mid-code (16), because the nominal chain reads HR3 of 34.1 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.29 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+
+The model's stretch row for HR3 after trim over 200 draws reads 52.87 dB at tt, against 55 dB, with a median of 60.02 dB, 54.68 dB with exact slices, HR5 and IRR after trim of 44.72 and 40.15 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
 
 | planted fault | file | caught by |
 |---|---|---|
@@ -103,11 +106,28 @@ The model's stretch row for HR3 after trim over 200 draws reads 53.62 dB at tt, 
 | trim register shifting LSB first | `tests/faults/trim_lsb_first.patch` | logic_bench |
 | finger counts of two trim slices swapped in the layout script | `tests/faults/swapped_trim_fingers.patch` | LVS of the drawn core |
 
-The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 37.2, 37.2, 37.1 and 36.9 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 49.1, 59.7, 56.7 and 46.8 dB, on the extracted core.
+The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 34.1, 34.3, 34.1 and 33.7 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 44.0, 49.2, 48.6 and 42.1 dB, on the extracted core with the coupling network's wire loads.
 
-In the same run one chain transient took 568 CPU-seconds at tt (477 to 696 s over the corners, with all eight cores busy), against the budget of 180 s. The chain needs 341 time points per LO cycle at tt, 4.1 Newton iterations per point and 3196 rejected points, and device evaluation takes 79% of its time on the extracted core. The longest bench is the trim, at 946 to 1136 CPU-seconds a sample, and the model bench takes 294 to 413 CPU-seconds a corner. The simulations of the run add up to about 18,400 CPU-seconds (trim and model 12,060, the decks 4460, the core bench 1630, noise and the flow about 270), so a two-core machine would need about two and a half hours. `signoff/cherm.toml` took 42 minutes of wall time and `signoff/cherm_core.toml` 8 minutes.
+### Simulation time
 
-Every row that is not met yet and every budget of the plan that is missed is listed in `signoff/pending`, which CI prints after the verdicts.
+`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. In the same run:
+
+| bench | runs | CPU-s | longest run (CPU-s) | time points |
+|---|---|---|---|---|
+| trim, two chain runs a sample | 10 | 11,112 | 1152 | 484,222 |
+| chain | 4 | 2309 | 690 | 95,046 |
+| model, with a 32-cycle chain run | 4 | 1693 | 496 | |
+| lo_recovery | 4 | 1267 | 406 | |
+| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1064 | 308 | 52,333 |
+| noise | 4 | 390 | 126 | |
+| startup | 4 | 182 | 49 | |
+| flow | 1 | 110 | 110 | |
+| tia_loop, with the fault's reruns | 8 | 25 | 4 | |
+| tia_ac, with the fault's reruns | 8 | 13 | 2 | |
+| logic, with the fault's rerun | 2 | 1 | 1 | |
+| total | | 18,166 | | |
+
+The run holds 32 chain-length transients: 24 of 64 LO cycles (two for each of the ten trim samples and one for each corner of the chain) and 8 of 32 cycles (the model's agreement run and the core bench at each corner). A chain run of 64 cycles takes 510 to 690 CPU-seconds and 20,800 to 28,700 time points over the corners, with 4.0 to 4.1 Newton iterations a point. The total is over the 11,000 CPU-seconds that two cores finish in about 95 minutes, and the trim alone takes 11,112, so a two-core machine would need about two and a half hours against CI's 120 minutes. This stays open as `chain_cpu` in `signoff/pending`, with the three attempts that the Design failures record. The longest bench is the trim, at 1055 to 1152 CPU-seconds a sample. `signoff/cherm.toml` took 2264 s of wall time for its spec group and `signoff/cherm_core.toml` about 6 minutes.
 
 ## Design records
 
