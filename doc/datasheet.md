@@ -1,6 +1,6 @@
 # Cherm datasheet
 
-Cherm is an I/Q downconversion mixer for the full-band capture receiver of a cable-network gateway, on IHP SG13G2 at 1.2 V. It converts an RF channel at fLO (0.15 to 0.35 GHz) to differential I and Q at baseband and rejects the carriers that sit at the third and fifth LO harmonics. Each quadrature sums three current-driven paths, clocked 45 degrees apart and weighted 12 : 17 : 12 unit inverter slices. A 5-bit gain trim on each outer path nulls the third-harmonic residual that mismatch leaves, LO phase error included, so you trim once and the rejection holds over temperature.
+Cherm is an I/Q downconversion mixer for the full-band capture receiver of a cable-network gateway, on IHP SG13G2 at 1.2 V. It converts an RF channel at fLO (0.15 to 0.35 GHz) to differential I and Q at baseband and rejects the carriers that sit at the third and fifth LO harmonics. Each quadrature sums three current-driven paths, clocked 45 degrees apart and weighted 12 : 17 : 12 unit inverter slices. A 5-bit gain trim on each outer path nulls the third-harmonic residual that mismatch leaves, LO phase error included, so you trim once for each LO band and the rejection holds over temperature.
 
 You supply one clock at 8 fLO, the RF input from a 100 ohm differential source and the four trim words, either on static pins or through the serial trim register. The outputs drive an ADC-like load of 100 ohm in series with 1 pF per pin.
 
@@ -57,38 +57,41 @@ The trim register (`rtl/cherm_trim.sv`) drives the 20 trim pins and RST from a s
 
 ## Electrical characteristics
 
-The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 451c695 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the bias, LO generator and TIAs their schematics, unless a row names another run.
+The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 589d3b6 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.66 | 21.68 | 22.86 | dB | extracted core |
-| model against transistor conversion gain | 32-cycle chain run, I and Q | 0.16 | 0.21 | 0.41 | dB | model |
-| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 36.9 | 37.2 | 37.2 | dB | extracted core |
-| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 46.8 | 49.1 | 59.7 | dB | extracted core |
-| HR3, mid-code | ten mismatch samples at tt | 35.70 | | 36.91 | dB | extracted core |
-| HR5, mid-code | ten mismatch samples at tt | 45.82 | | 53.53 | dB | extracted core |
-| HR3 after trim | ten mismatch samples at tt, codes from the model's solver | 52.65 | | 63.68 | dB | extracted core |
-| HR5 after trim | ten mismatch samples at tt | 39.89 | | 48.45 | dB | extracted core |
-| image rejection after trim | ten mismatch samples at tt | 42.13 | | 57.91 | dB | extracted core |
-| image rejection, no mismatch | wanted tone | 70.3 | 92.7 | | dB | extracted core |
-| HR3 after trim over 200 mismatch draws | tt, worst and median | 53.62 | 59.93 | | dB | model |
-| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.56 | +2.19 | +3.80 | dBm | model |
+| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.48 | 21.51 | 22.70 | dB | extracted core |
+| model against transistor conversion gain | 32-cycle chain run, I and Q | 0.23 | 0.26 | 0.48 | dB | model |
+| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 33.7 | 34.1 | 34.3 | dB | extracted core |
+| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 42.1 | 44.0 | 49.2 | dB | extracted core |
+| HR7, no mismatch | tone at 7 fLO + 8 bins, fLO 0.15 to 0.35 GHz, tt and ss_hot, mid-code and trimmed | 16.87 | 17.11 | 17.67 | dB | extracted core, `lo_range` |
+| HR9, no mismatch | tone at 9 fLO + 10 bins, the same runs | 18.87 | 19.34 | 20.24 | dB | extracted core, `lo_range` |
+| HR3, mid-code | ten mismatch samples at tt | 33.00 | | 33.84 | dB | extracted core |
+| HR5, mid-code | ten mismatch samples at tt | 41.67 | | 46.27 | dB | extracted core |
+| HR3 after trim | ten mismatch samples at tt, codes from the model's solver | 52.37 | | 59.25 | dB | extracted core |
+| HR5 after trim | ten mismatch samples at tt | 39.61 | | 45.69 | dB | extracted core |
+| image rejection after trim | ten mismatch samples at tt | 41.01 | | 57.56 | dB | extracted core |
+| image rejection, no mismatch | wanted tone | 71.2 | 93.7 | | dB | extracted core |
+| HR3 after trim over 200 mismatch draws | tt, worst and median | 52.87 | 60.02 | | dB | model |
+| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.47 | +2.30 | +3.94 | dBm | model |
 | in-band IIP3, check | the same tones at -33 dBm each, tt | | +0.41 on I, +0.54 on Q | | dBm | extracted core |
-| DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 7.93 | 8.92 | 10.95 | dB | extracted core |
+| DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 8.10 | 9.15 | 11.28 | dB | extracted core |
 | supply power | fLO 0.35 GHz, whole mixer | 9.17 | 15.30 | 19.73 | mW | extracted core |
-| TIA differential loop phase margin | loaded by a quadrature and the output RC | 61.4 | 65.9 | 70.8 | deg | TIA schematic |
-| TIA common-mode loop phase margin | same | 68.9 | 72.6 | 75.3 | deg | TIA schematic |
+| TIA differential loop phase margin | loaded by a quadrature and the output RC | 60.6 | 65.0 | 70.0 | deg | TIA schematic |
+| TIA common-mode loop phase margin | same | 68.5 | 72.2 | 74.9 | deg | TIA schematic |
 | TIA transimpedance at DC, differential | | 3.60 | 3.99 | 4.40 | kohm | TIA schematic |
-| TIA IF corner (-3 dB) | | 73.6 | 100.7 | 127.7 | MHz | TIA schematic |
-| IF response at 10.9 MHz, relative to DC | | -0.065 | -0.041 | +0.003 | dB | TIA schematic |
-| bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.20 | 1.37 | 1.52 | us | bias schematic |
+| TIA IF corner (-3 dB) | | 73.9 | 100.8 | 127.9 | MHz | TIA schematic |
+| IF response at 10.9 MHz, relative to DC | | -0.059 | -0.038 | +0.004 | dB | TIA schematic |
+| bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.21 | 1.38 | 1.54 | us | bias schematic |
+| TIA output common mode against VCM after start-up | worst of both TIAs after a 100 ns and a 10 us supply ramp | 0.87 | 1.72 | 15.60 | mV | TIA and bias schematics |
 | LO recovery from an invalid counter state | worst of the eight invalid states | | 5 | 5 | clocks | LO schematic |
 | LO duty cycle at the switch gates | tt, 2.8 GHz clock | 49.1 | | 49.2 | % | LO schematic |
 | LO phase skew at the switch gates | tt, 2.8 GHz clock | | 0.61 | | ps | LO schematic |
 
-The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit dfbc83d (2026-12-20). At ss_hot and ss_cold the LO skew rises to 4.6 and 5.8 ps, which the trim absorbs as a phase error of each path. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened and the TIA's output sources made smaller), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt.
+The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The mismatch rows are pessimistic for the large finger groups, because the kit's mismatch model draws the width and length offsets once for each device instance whatever its finger count, so a 44-finger group carries the 1.5% length error of a single finger, on the schematic and on the merged extraction alike. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit dfbc83d (2026-12-20). At ss_hot and ss_cold the LO skew rises to 4.6 and 5.8 ps, which the trim absorbs as a phase error of each path. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened and the TIA's output sources made smaller), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt.
 
-The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 54.66 dB, so the spread comes from the trim solver's single step on the measured lattice and not from the slices' own errors. The model's IIP3 meets the -5 dBm stretch goal at every corner and read 1.4 dB over the two-tone check at tt on the same cells, because the switching adds distortion that no frozen block bench sees. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
+The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 54.68 dB, so the spread comes from the trim solver's single step on the measured lattice and not from the slices' own errors. The model's IIP3 meets the -5 dBm stretch goal at every corner and read 1.4 dB over the two-tone check at tt on the same cells, because the switching adds distortion that no frozen block bench sees. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
 
 ## Trimming
 
@@ -150,21 +153,21 @@ The register is synthesised and placed and routed with the PDK's stock OpenROAD 
 | routing violations after detailed routing | 0 | |
 | antenna violations | 0 | |
 
-These come from the `flow` bench in the CI run of commit 451c695. The self-checking testbench (every word in both bit orders, a strobe in the middle of a frame, back-to-back frames and reset at every point of a frame) found no failure in 10,140 checks, and the reset test found no unknown output.
+These come from the `flow` bench in the CI run of commit 589d3b6. The self-checking testbench (every word in both bit orders, a strobe in the middle of a frame, back-to-back frames and reset at every point of a frame) found no failure in 10,140 checks, and the reset test found no unknown output.
 
 ## Typical performance
 
 ![HR3 and HR5 of ten samples](hr_samples.png)
 
-HR3 and HR5 of the ten mismatch samples at tt, at mid-code and after trim (trim bench, CI run of commit 451c695).
+HR3 and HR5 of the ten mismatch samples at tt, at mid-code and after trim (trim bench, CI run of commit 589d3b6).
 
 ![Noise contributions](noise_contributions.png)
 
-Contributions to the DSB noise figure at 1 MHz IF at each corner (noise bench, CI run of commit 451c695). The noise figure is an estimate from `.noise` at frozen switch phases.
+Contributions to the DSB noise figure at 1 MHz IF at each corner (noise bench, CI run of commit 589d3b6). The noise figure is an estimate from `.noise` at frozen switch phases.
 
 ![TIA loop gain and phase](tia_loop.png)
 
-Loop gain and phase of the TIA's differential and common-mode loops, loaded by a quadrature on the extracted core and the output RC (`tia_loop` at tt, CI run of commit 451c695).
+Loop gain and phase of the TIA's differential and common-mode loops, loaded by a quadrature on the extracted core and the output RC (`tia_loop` at tt, CI run of commit 589d3b6).
 
 ![LO phases](lo_phases.png)
 
