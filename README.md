@@ -62,7 +62,7 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`.
+The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`. A second clean-clone run on commit 8fdfe93, which holds all of them but this record, read every row and sample with the same figures, ended SIGNOFF PASS on both configurations and printed the pending list as it stands, in 2461 s of wall time.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,9 @@ The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2
 | logic, with the fault's rerun | 2 | 1 | 1 | |
 | total | | 18,166 | | |
 
-The run holds 32 chain-length transients: 24 of 64 LO cycles (two for each of the ten trim samples and one for each corner of the chain) and 8 of 32 cycles (the model's agreement run and the core bench at each corner). A chain run of 64 cycles takes 510 to 690 CPU-seconds and 20,800 to 28,700 time points over the corners, with 4.0 to 4.1 Newton iterations a point. The total is over the 11,000 CPU-seconds that two cores finish in about 95 minutes, and the trim alone takes 11,112, so a two-core machine would need about two and a half hours against CI's 120 minutes. This stays open as `chain_cpu` in `signoff/pending`, with the three attempts that the Design failures record. The longest bench is the trim, at 1055 to 1152 CPU-seconds a sample. `signoff/cherm.toml` took 2264 s of wall time for its spec group and `signoff/cherm_core.toml` about 6 minutes.
+The second run on commit 8fdfe93 added up to 16,984 CPU-seconds (trim 10,352, chain 2148, model 1627, lo_recovery 1141, core 1054), so the same work reads about 7% apart from run to run on this machine.
+
+The run holds 32 chain-length transients: 24 of 64 LO cycles (two for each of the ten trim samples and one for each corner of the chain) and 8 of 32 cycles (the model's agreement run and the core bench at each corner). A chain run of 64 cycles takes 510 to 690 CPU-seconds and 20,800 to 28,700 time points over the corners, with 4.0 to 4.1 Newton iterations a point. The total is over the 11,000 CPU-seconds that two cores finish in about 95 minutes, and the trim alone takes 11,112, so a two-core machine would need about two and a half hours against CI's 120 minutes. This stays open as `chain_cpu` in `signoff/pending`, with the three attempts that the Design failures record. The longest bench is the trim, at 1055 to 1152 CPU-seconds a sample (1017 to 1067 in the second run). `signoff/cherm.toml` took 2264 s of wall time for its spec group and `signoff/cherm_core.toml` about 6 minutes.
 
 ## Design records
 
