@@ -62,7 +62,7 @@ In the same run the bench simulates the chain for 32 LO cycles with the wanted t
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`. A second clean-clone run on commit 8fdfe93, which holds all of them but this record, read every row and sample with the same figures, ended SIGNOFF PASS on both configurations and printed the pending list as it stands, in 2461 s of wall time.
+The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`. A second clean-clone run on commit 8fdfe93, which holds all of them but this record, read every row and sample with the same figures, ended SIGNOFF PASS on both configurations and printed the pending list as it stood then, in 2461 s of wall time. The commit that records it adds only this paragraph's figures and that run's total to the `chain_cpu` row.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
