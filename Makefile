@@ -5,7 +5,7 @@ CONFIG := signoff/cherm.toml
 CORNER ?= tt
 CORE := build/extracted/cherm_core.merged.spice
 
-.PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records lo_range
+.PHONY: test pytest signoff chain bench logic flow crossings pending clean layout extract plots records lo_range steps
 
 # pytest cases of the model and measurement code, the drawn core, then every sign-off check
 test: pytest extract signoff
@@ -77,3 +77,12 @@ clean:
 lo_range: $(CORE)
 	signoff sim $(CONFIG) lo_range --corner tt,ss_hot -j 2 --out build/signoff/lo_range
 	$(PYTHON) benches/lo_range.py --merge build/signoff/lo_range build/lo_range
+
+# trim step table from the model bench at the four corners, into model/trim_steps.json and the datasheet
+# name the run behind it: make steps STEPS_LABEL="the model run of commit 3366d22"
+# The model bench fails while the table is missing or holds another design's steps, after it has
+# written each corner's steps.json, and trim_steps.py fails unless all four are there.
+steps: $(CORE)
+	test -n "$(STEPS_LABEL)"
+	-signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/signoff/steps
+	$(PYTHON) doc/trim_steps.py build/signoff/steps --label "$(STEPS_LABEL)"

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from benches.usage import UsageError, process_cpu  # noqa: E402
-from benches.trim import EARLY_STEP, IF_PROBE, LATE_STEP, OUTPUTS, TRIM_SOURCES, apply_codes, if_phases  # noqa: E402
+from benches.trim import IF_PROBE, OUTPUTS, TRIM_SOURCES, apply_codes, if_phases, table_steps  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
 from model.trim import MID_CODE, rejection_db, solve  # noqa: E402
@@ -122,7 +122,7 @@ def solved_codes(run, phases):
     clipped = False
     for quadrature, output in OUTPUTS.items():
         value = run.residual(output, phases[quadrature])
-        result = solve(value, EARLY_STEP, LATE_STEP)
+        result = solve(value, *table_steps(os.environ.get("SIGNOFF_CORNER", "tt")))
         clipped |= result.clipped
         codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
         log(f"lo_range: {quadrature} residual {rejection_db(value):.1f} dB -> codes {result.early} {result.late}")

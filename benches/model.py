@@ -1,5 +1,6 @@
 """Mixer model from block benches, its agreement with a chain run, trim statistics and IIP3."""
 
+import json
 import os
 import re
 import statistics
@@ -9,25 +10,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+# keep the model to one core, as each simulator is
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np  # noqa: E402
 
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
+from benches.switched import measure_blocks  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BITS, ORDERS, PATHS, TRIMMED, BlockData, BlockDataError  # noqa: E402
-from model.chain import SETTLE_S, WantedRun  # noqa: E402
+from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
 from model.spectrum import phasor  # noqa: E402
 from model.linearity import amplitude_dbm, cascade_amplitude, iip3_amplitude, odd_coefficients  # noqa: E402
+from model.harmonic_transfer import residual  # noqa: E402
 from model.mixer import quadrature_conversion  # noqa: E402
-from model.statistics import (EARLY_STEP, LATE_STEP, Mismatch, lattice_floor_db, pelgrom_sigma,  # noqa: E402
+from model.switched_blocks import ORDER, SwitchedBlocks, residuals, step_vectors  # noqa: E402
+from model.statistics import (Mismatch, lattice_floor_db, pelgrom_sigma,  # noqa: E402
                               trim_statistics)
 from model.trim import MID_CODE, rejection_db  # noqa: E402
 from model.waveform import WaveformError, read_wrdata  # noqa: E402
 
 PLAN = BinPlan()
-AGREEMENT = BinPlan(cycles=32, wanted=1)
+AGREEMENT = BinPlan(cycles=32)
+STEP_PLAN = BinPlan(fifth=None)
+AGREEMENT_STEP = "5p"
+STEP_TABLE = ROOT / "model" / "trim_steps.json"
 TONE_HZ = {1: PLAN.rf_hz(1, PLAN.wanted), 3: PLAN.rf_hz(3, PLAN.third), 5: PLAN.rf_hz(5, PLAN.fifth)}
 IF_HZ = [PLAN.wanted * PLAN.bin_hz, PLAN.third * PLAN.bin_hz, PLAN.fifth * PLAN.bin_hz]
 DRAWS = 200
+# RMS spread of the trim codes of the ten transistor samples about their mean, in steps, both axes of
+# I and Q (trim in the CI run of commit 589d3b6)
+TRANSISTOR_CODE_SPREAD = 0.68
 SEED = 1
 TRIM_PREFIX = {"early": "vte", "late": "vtl"}
 LO_PREFIX = {"early": "e", "center": "c", "late": "l"}
@@ -132,6 +145,7 @@ XCQ vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0
 LO_LINES = ["ie", "ic", "il", "qe", "qc", "ql"]
 LO_STOP_S = 10e-9
 LO_FROM_S = 6e-9
+GATE_SAMPLES = 2048
 
 
 def complex_value(session, expression):
@@ -311,24 +325,32 @@ def measure_gm_cubic(folder, levels):
 
 
 def measure_lo(folder, flo=PLAN.flo, tag="lo_edges", temp=None):
-    """LO crossings of every path in radians of fLO, and the edge time at the switch gates."""
+    """LO crossings of every path in radians of fLO, the edge time at the switch gates, and the gates.
+
+    The gates are each LO line's voltage over one period from the center I rise, on the
+    model's even samples.
+    """
     wires = "\n".join(f"CWIRE_{line}_{side} lo_{line}_{side} 0 20f" for line in LO_LINES for side in "pn")
     session = Session(write_deck(folder, tag, LO_DECK.format(wires=wires, flo=flo)), folder)
     period = 1 / flo
+    start = LO_FROM_S * PLAN.flo / flo
+    names = [f"lo_{line}_{side}" for line in LO_LINES for side in "pn"]
     crossings = {}
     try:
         if temp is not None:
             session.run(f"option temp={temp}")
-        session.run(f"tran 1p {LO_STOP_S * PLAN.flo / flo} 0 2p")
+        session.run(f"tran 1p {max(LO_STOP_S * PLAN.flo / flo, start + 2.2 * period)} 0 2p")
         for line in LO_LINES:
             session.run(f"let d_{line} = v(lo_{line}_p) - v(lo_{line}_n)")
-            session.run(f"meas tran rise_{line} when d_{line}=0 rise=1 td={LO_FROM_S * PLAN.flo / flo}",
-                        f"meas tran fall_{line} when d_{line}=0 fall=1 td={LO_FROM_S * PLAN.flo / flo}")
+            session.run(f"meas tran rise_{line} when d_{line}=0 rise=1 td={start}",
+                        f"meas tran fall_{line} when d_{line}=0 fall=1 td={start}")
             crossings[line] = (session.value(f"rise_{line}"), session.value(f"fall_{line}"))
         vdd = float(os.environ["SIGNOFF_VDD"])
-        session.run(f"meas tran t10 when v(lo_ic_p)={0.1 * vdd} rise=1 td={LO_FROM_S * PLAN.flo / flo}",
-                    f"meas tran t90 when v(lo_ic_p)={0.9 * vdd} rise=1 td={LO_FROM_S * PLAN.flo / flo}")
+        session.run(f"meas tran t10 when v(lo_ic_p)={0.1 * vdd} rise=1 td={start}",
+                    f"meas tran t90 when v(lo_ic_p)={0.9 * vdd} rise=1 td={start}")
         edge_time = session.value("t90") - session.value("t10")
+        session.run("set wr_singlescale", "set wr_vecnames",
+                    f"wrdata {tag}_gates.txt " + " ".join(f"v({name})" for name in names))
     finally:
         session.close()
 
@@ -340,26 +362,57 @@ def measure_lo(folder, flo=PLAN.flo, tag="lo_edges", temp=None):
         rise_rad = (rise_rad + np.pi) % (2 * np.pi) - np.pi
         fall_rad = rise_rad + 2 * np.pi * (((fall - rise) / period) % 1.0)
         edges[quadrature][path] = [rise_rad, fall_rad]
-    return edges, edge_time
+
+    run_time, vectors = read_wrdata(folder / f"{tag}_gates.txt", [f"v({name})" for name in names])
+    if reference + period > run_time[-1]:
+        raise SimulationError("LO run ends before one period after its reference crossing")
+    points = reference + period * np.arange(GATE_SAMPLES) / GATE_SAMPLES
+    gates = {name: np.interp(points, run_time, vectors[f"v({name})"]) for name in names}
+    return edges, edge_time, gates
 
 
-def chain_gain(folder):
-    """Conversion gain of I and Q from a 32-cycle chain run with the wanted tone alone."""
-    body = resolved("benches/chain_circuit.sp").replace("amp_third=10m amp_fifth=10m", "amp_third=0 amp_fifth=0")
-    if "amp_third=0 amp_fifth=0" not in body:
-        raise SimulationError("chain circuit: tone amplitudes not found")
+def chain_agreement(folder):
+    """A 32-cycle chain run at mid-code with the wanted, third- and fifth-harmonic tones of AGREEMENT.
+
+    The chain's own 10 ps step leaves about 5e-4 of error in the third residual, half the
+    agreement limit, so this run takes 5 ps, which agrees with a 2.5 ps run within 4e-5.
+    """
+    body = resolved("benches/chain_circuit.sp")
+    for old, new in (("{66*fbin}", "{68*fbin}"), ("{195*fbin}", "{198*fbin}"), ("{325*fbin}", "{330*fbin}")):
+        if old not in body:
+            raise SimulationError(f"chain circuit: tone {old} not found")
+        body = body.replace(old, new)
     stop = SETTLE_S + AGREEMENT.window_s
     session = Session(write_deck(folder, "agreement", body + "\n.options method=gear rshunt=1e9 klu\n"), folder)
     try:
         session.run("set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn)",
-                    f"tran 2p {stop:.4e} 0 10p",
+                    f"tran 1p {stop:.4e} 0 {AGREEMENT_STEP}",
                     "let vi = v(ip) - v(in)", "let vq = v(qp) - v(qn)", "let vrf = v(rfp) - v(rfn)",
-                    "wrdata agreement.txt vi vq vrf", "destroy all")
+                    "let psupply = 0 * vrf", f"wrdata agreement.txt {' '.join(VECTORS)}", "destroy all")
     finally:
         session.close()
-    run_time, vectors = read_wrdata(folder / "agreement.txt", ["vi", "vq", "vrf"])
-    run = WantedRun(run_time, vectors, plan=AGREEMENT)
-    return run.cg_db("vi"), run.cg_db("vq")
+    run_time, vectors = read_wrdata(folder / "agreement.txt", VECTORS)
+    return ChainRun(run_time, vectors, plan=AGREEMENT)
+
+
+def code_spread(rows):
+    """RMS deviation of the trim codes from their mean over the draws, in steps, both axes and quadratures."""
+    deviations = []
+    for quadrature in ("i", "q"):
+        for axis in (0, 1):
+            codes = np.array([row["codes"][quadrature][axis] for row in rows], float)
+            deviations.extend(codes - codes.mean())
+    return float(np.sqrt(np.mean(np.square(deviations))))
+
+
+def table_steps(corner):
+    """The trim step table's early and late steps at a corner, as complex residual changes."""
+    table = json.loads(STEP_TABLE.read_text())
+    if corner not in table.get("steps", {}):
+        raise SimulationError(f"{STEP_TABLE.relative_to(ROOT)}: no steps at {corner}")
+    entry = table["steps"][corner]
+    return {path: entry[path]["length"] * np.exp(1j * np.deg2rad(entry[path]["angle_deg"]))
+            for path in ("early", "late")}
 
 
 def kit_parameter(name):
@@ -434,47 +487,98 @@ def main():
     log("model: transconductor transfer curves")
     gm_cubic = measure_gm_cubic(folder, levels)
     log("model: LO crossings from the generator")
-    edges, edge_time = measure_lo(folder)
+    edges, edge_time, gates = measure_lo(folder)
 
     data = BlockData.from_dict(BlockData(corner, PLAN.flo, admittance, slices, currents, edges, edge_time,
                                          transimpedance, gm_cubic, tia_cubic).to_dict(), "model bench")
     (folder / "blocks.json").write_text(__import__("json").dumps(data.to_dict(), indent=1))
 
-    # conversion gain of the model against a 32-cycle chain run
-    log("model: 32-cycle chain run with the wanted tone alone")
-    chain_i, chain_q = chain_gain(folder)
+    log("model: switched quadrature, paths and summing node over the LO sidebands")
+    blocks = measure_blocks(folder, vdd, corner, [PLAN, AGREEMENT], STEP_PLAN, gates, ORDER)
+    blocks = SwitchedBlocks.from_dict(json.loads(json.dumps(blocks.to_dict())), "model bench")
+    (folder / "switched.json").write_text(json.dumps(blocks.to_dict()))
+
+    # the switched model against a 32-cycle chain run at mid-code
+    log("model: 32-cycle chain run with the wanted, third- and fifth-harmonic tones")
+    run = chain_agreement(folder)
     agreement_if = AGREEMENT.wanted * AGREEMENT.bin_hz
     model_i = data.conversion_gain_db("i", agreement_if)
     model_q = data.conversion_gain_db("q", agreement_if)
     print(f"cg_model_i_db = {model_i:.3f}")
     print(f"cg_model_q_db = {model_q:.3f}")
-    print(f"cg_chain_i_db = {chain_i:.3f}")
-    print(f"cg_chain_q_db = {chain_q:.3f}")
-    print(f"cg_err_db = {max(abs(model_i - chain_i), abs(model_q - chain_q)):.3f}")
+    print(f"cg_chain_i_db = {run.cg_db('vi'):.3f}")
+    print(f"cg_chain_q_db = {run.cg_db('vq'):.3f}")
+    print(f"cg_err_db = {max(abs(model_i - run.cg_db('vi')), abs(model_q - run.cg_db('vq'))):.3f}")
+    errors = {3: [], 5: []}
+    for quadrature, output in (("i", "vi"), ("q", "vq")):
+        modelled = blocks.outputs(quadrature, AGREEMENT)
+        predicted = residuals(modelled)
+        gains = {harmonic: run.gain(output, tone) for tone, harmonic, _ in AGREEMENT.tones()}
+        for harmonic in (3, 5):
+            measured = residual(gains[1], gains[harmonic], harmonic)
+            errors[harmonic].append(abs(predicted[harmonic] - measured))
+            print(f"residual {harmonic} {quadrature}: model {predicted[harmonic]:.5f}, chain {measured:.5f}",
+                  file=sys.stderr)
+        print(f"cg_switched_{quadrature}_db = {20 * np.log10(abs(modelled[1])):.3f}")
+    print(f"residual3_err_db = {-20 * np.log10(max(errors[3])):.2f}")
+    print(f"residual5_err_db = {-20 * np.log10(max(errors[5])):.2f}")
 
-    # nominal rejection of the model at mid-code
-    from model.statistics import figures  # noqa: E402
-    nominal = figures(data, {q: data.paths(q) for q in ("i", "q")}, IF_HZ)
-    print(f"hr3_model_db = {min(nominal['hr3_i_db'], nominal['hr3_q_db']):.3f}")
-    print(f"hr5_model_db = {min(nominal['hr5_i_db'], nominal['hr5_q_db']):.3f}")
-    for path in PATHS:
-        print(f"path {path}: |y1| {abs(admittance[path][1]) * 1e3:.3f} mS, "
-              f"phase {np.degrees(np.angle(admittance[path][1])):.1f} deg", file=sys.stderr)
+    # nominal rejection of the switched model on the chain's bins
+    switched = {q: blocks.outputs(q, PLAN) for q in ("i", "q")}
+    for harmonic in (3, 5):
+        worst_db = min(rejection_db(residuals(switched[q])[harmonic]) for q in ("i", "q"))
+        print(f"hr{harmonic}_model_db = {worst_db:.3f}")
     for quadrature in ("i", "q"):
         print(f"LO {quadrature}: " + ", ".join(f"{path} {np.degrees(edges[quadrature][path][0]):.2f}/"
                                                f"{np.degrees(edges[quadrature][path][1]):.2f} deg"
                                                for path in PATHS), file=sys.stderr)
 
-    # trim statistics over fixed-seed draws
+    # trim steps of the switched model, in the trim bench's frame, against the step table
+    phases = [np.degrees(np.angle(transimpedance[frequency])) for frequency in IF_HZ[:2]]
+    steps = step_vectors(blocks, STEP_PLAN, phases)
+    (folder / "steps.json").write_text(json.dumps({
+        "corner": corner,
+        "steps": {path: {"length": abs(value), "angle_deg": float(np.degrees(np.angle(value)))}
+                  for path, value in steps.items()}}, indent=1))
+    table = table_steps(corner)
+    length_error, angle_error = 0.0, 0.0
+    for path in ("early", "late"):
+        print(f"step_{path}_len = {abs(steps[path]):.6f}")
+        print(f"step_{path}_deg = {np.degrees(np.angle(steps[path])):.2f}")
+        length_error = max(length_error, abs(abs(steps[path]) / abs(table[path]) - 1))
+        turn = np.degrees(np.angle(steps[path] / table[path]))
+        angle_error = max(angle_error, abs(turn))
+    print(f"step_table_len_pct = {100 * length_error:.2f}")
+    print(f"step_table_deg = {angle_error:.2f}")
+
+    # the switched model's part on top of the frozen-LO conversion, as each draw's offset
+    offsets = {}
+    for quadrature in ("i", "q"):
+        paths = data.paths(quadrature)
+        for harmonic, frequency in zip((1, 3, 5), IF_HZ):
+            current = switched[quadrature][harmonic] / data.transimpedance_at(frequency)
+            offsets[quadrature, harmonic] = current - quadrature_conversion(paths, harmonic)
+    step_pair = (table["early"], table["late"])
+
+    # trim statistics over fixed-seed draws, with the kit's finger sigma and with the one that
+    # spreads the codes as the transistor samples do
     finger_sigma, edge_sigma = mismatch_sigmas(gm_per_volt, edge_time, vdd)
     print(f"finger_sigma_pct = {100 * finger_sigma:.3f}")
     print(f"finger gm moves {100 * gm_per_volt * 1e-3:.3f} % and its current {100 * current_per_volt * 1e-3:.3f} %"
           " per mV of PMOS threshold", file=sys.stderr)
     print(f"edge_sigma_ps = {1e12 * edge_sigma:.4f}")
     log(f"model: {DRAWS} mismatch draws, seed {SEED}")
-    rows = trim_statistics(data, Mismatch(finger_sigma, edge_sigma), IF_HZ, DRAWS, SEED)
-    exact = trim_statistics(data, Mismatch(finger_sigma, edge_sigma, step_errors=False), IF_HZ, DRAWS, SEED)
+    kit = trim_statistics(data, Mismatch(finger_sigma, edge_sigma), IF_HZ, DRAWS, SEED, step_pair, offsets)
+    kit_spread = code_spread(kit)
+    print(f"mc_code_spread_kit_steps = {kit_spread:.3f}")
+    print(f"hr3_post_mc_kit_sigma_db = {min(row['hr3_post'] for row in kit):.3f}")
+    sigma = finger_sigma * TRANSISTOR_CODE_SPREAD / kit_spread
+    print(f"finger_sigma_matched_pct = {100 * sigma:.3f}")
+    rows = trim_statistics(data, Mismatch(sigma, edge_sigma), IF_HZ, DRAWS, SEED, step_pair, offsets)
+    exact = trim_statistics(data, Mismatch(sigma, edge_sigma, step_errors=False), IF_HZ, DRAWS, SEED, step_pair,
+                            offsets)
     post = [row["hr3_post"] for row in rows]
+    print(f"mc_code_spread_steps = {code_spread(rows):.3f}")
     print(f"hr3_post_mc_db = {min(post):.3f}")
     print(f"hr3_post_mc_median_db = {statistics.median(post):.3f}")
     print(f"hr3_post_mc_exact_slices_db = {min(row['hr3_post'] for row in exact):.3f}")
@@ -482,10 +586,7 @@ def main():
     print(f"hr5_post_mc_db = {min(row['hr5_post'] for row in rows):.3f}")
     print(f"irr_post_mc_db = {min(row['irr_post'] for row in rows):.3f}")
     print(f"mc_clipped_codes = {sum(row['clipped'] for row in rows)}")
-    nominal_residual = {q: nominal[f"residual_{q}"] for q in ("i", "q")}
-    spread = [abs(row[f"residual_{q}"] - nominal_residual[q]) for row in rows for q in ("i", "q")]
-    print(f"residual_spread_rms = {np.sqrt(np.mean(np.square(spread))):.5f}")
-    print(f"lattice_floor_db = {lattice_floor_db(abs(EARLY_STEP - LATE_STEP)):.3f}")
+    print(f"lattice_floor_db = {lattice_floor_db(abs(table['early'] - table['late'])):.3f}")
 
     # in-band IIP3: transconductor, then the TIA referred through the current conversion
     weights = {path: quadrature_conversion([data.paths("i")[index]], 1) / data.admittance[path][1]

@@ -1,4 +1,4 @@
-"""Model records outside CI: gain and rejection over the LO range, rejection over temperature."""
+"""Model records outside CI: gain and rejection of the switched model over the LO range and temperature."""
 
 import csv
 import os
@@ -8,55 +8,40 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import model as bench  # noqa: E402
 import numpy as np  # noqa: E402
 
-from benches import model as bench  # noqa: E402
-from benches.session import ROOT, Session, SimulationError, child_cpu, log, write_deck  # noqa: E402
+from benches.session import SimulationError, child_cpu, log  # noqa: E402
+from benches.switched import measure_blocks  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
-from model.blocks import BlockData, BlockDataError  # noqa: E402
-from model.mixer import third_residual  # noqa: E402
-from model.statistics import EARLY_STEP, LATE_STEP, figures  # noqa: E402
-from model.trim import solve  # noqa: E402
+from model.blocks import BlockDataError  # noqa: E402
+from model.switched_blocks import ORDER, TRIMMED, residual_steps  # noqa: E402
+from model.trim import MID_CODE, rejection_db, solve  # noqa: E402
 
 LO_RANGE_GHZ = (0.15, 0.20, 0.25, 0.30, 0.35)
 TEMPERATURES = (-20, 27, 85)
 TRIM_GHZ = 0.35
 
 
-def plan_for(flo):
+def switched_records(folder, vdd, corner, flo, tag, temp=None):
+    """Switched model at one LO frequency and temperature: gain, residuals and code steps, I quadrature."""
     plan = BinPlan(flo=flo)
-    tones = {1: plan.rf_hz(1, plan.wanted), 3: plan.rf_hz(3, plan.third), 5: plan.rf_hz(5, plan.fifth)}
-    bins = [plan.wanted * plan.bin_hz, plan.third * plan.bin_hz, plan.fifth * plan.bin_hz]
-    return tones, bins
+    _, _, gates = bench.measure_lo(folder, flo, tag, temp)
+    blocks = measure_blocks(folder, vdd, corner, [plan], plan, gates, ORDER, temp)
+    base, steps = residual_steps(blocks, plan)
+    gain = 20 * np.log10(abs(blocks.outputs("i", plan)[1]))
+    return gain, base, steps
 
 
-def block_data(session, folder, vdd, flo, tag, temp=None):
-    """Block data at one LO frequency and temperature, from the frozen-LO quadrature and the generator."""
-    tones, bins = plan_for(flo)
-    if temp is not None:
-        session.run(f"option temp={temp}")
-    admittance = bench.measure_paths(session, vdd, tones)
-    slices, currents, _ = bench.measure_slices(session, vdd, tones)
-    transimpedance = bench.measure_transimpedance(session, bins)
-    edges, edge_time = bench.measure_lo(folder, flo, tag, temp)
-    cubic = {path: (1.0, 0.0) for path in bench.PATHS}
-    record = BlockData(os.environ.get("SIGNOFF_CORNER", "tt"), flo, admittance, slices, currents, edges,
-                       edge_time, transimpedance, cubic, (1.0, 0.0))
-    return BlockData.from_dict(record.to_dict(), f"records at {flo / 1e9:.2f} GHz"), bins
+def held(base, steps, codes):
+    """Residuals with the codes applied, on the lattice of the model's code steps."""
+    return {harmonic: value + sum((code - MID_CODE) * steps[path][harmonic] for path, code in zip(TRIMMED, codes))
+            for harmonic, value in base.items()}
 
 
-def trimmed_codes(data):
-    codes = {}
-    for quadrature in ("i", "q"):
-        result = solve(third_residual(data.paths(quadrature)), EARLY_STEP, LATE_STEP)
-        codes[quadrature] = (result.early, result.late)
-    return codes
-
-
-def rejection(data, bins, codes=None):
-    codes = codes or {"i": (16, 16), "q": (16, 16)}
-    result = figures(data, {q: data.paths(q, codes[q]) for q in ("i", "q")}, bins)
-    return min(result["hr3_i_db"], result["hr3_q_db"]), min(result["hr5_i_db"], result["hr5_q_db"])
+def trimmed_codes(base, steps):
+    result = solve(base[3], steps["early"][3], steps["late"][3])
+    return result.early, result.late
 
 
 def main():
@@ -65,40 +50,36 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     started = time.process_time()
-    session = Session(write_deck(folder, "paths", bench.PATH_DECK.format(root=ROOT)), folder)
-    try:
-        # trim codes of the model at 0.35 GHz, held over the LO range and temperature
-        log("records: block data at 0.35 GHz and the model's trim codes")
-        reference, bins = block_data(session, folder, vdd, TRIM_GHZ * 1e9, "lo_0.35")
-        codes = trimmed_codes(reference)
-        log(f"records: codes I {codes['i']}, Q {codes['q']}")
 
-        rows = []
-        for flo_ghz in LO_RANGE_GHZ:
-            log(f"records: fLO {flo_ghz} GHz")
-            data, bins = (reference, plan_for(TRIM_GHZ * 1e9)[1]) if flo_ghz == TRIM_GHZ else \
-                block_data(session, folder, vdd, flo_ghz * 1e9, f"lo_{flo_ghz:.2f}")
-            hr3, hr5 = rejection(data, bins)
-            hr3_held, hr5_held = rejection(data, bins, codes)
-            rows.append({"flo_ghz": flo_ghz, "corner": corner, "cg_db": data.conversion_gain_db("i", bins[0]),
-                         "hr3_db": hr3, "hr5_db": hr5, "hr3_trimmed_db": hr3_held, "hr5_trimmed_db": hr5_held})
-            print(f"fLO {flo_ghz} GHz: CG {rows[-1]['cg_db']:.2f} dB, HR3 {hr3:.1f} dB mid-code, "
-                  f"{hr3_held:.1f} dB trimmed at {TRIM_GHZ} GHz, HR5 {hr5:.1f} dB")
-        write_rows(folder / "lo_range.csv", rows)
+    # trim codes of the model at 0.35 GHz, held over the LO range and temperature
+    log("records: switched model at 0.35 GHz and its trim codes")
+    reference = switched_records(folder, vdd, corner, TRIM_GHZ * 1e9, "lo_0.35")
+    codes = trimmed_codes(*reference[1:])
+    log(f"records: codes early {codes[0]}, late {codes[1]}")
 
-        temperatures = []
-        for temp in TEMPERATURES:
-            log(f"records: {temp} C at {TRIM_GHZ} GHz")
-            data, bins = block_data(session, folder, vdd, TRIM_GHZ * 1e9, f"lo_{temp}C", temp)
-            hr3, hr5 = rejection(data, bins)
-            hr3_held, hr5_held = rejection(data, bins, codes)
-            temperatures.append({"temp_c": temp, "corner": corner, "cg_db": data.conversion_gain_db("i", bins[0]),
-                                 "hr3_db": hr3, "hr3_trimmed_db": hr3_held, "hr5_trimmed_db": hr5_held})
-            print(f"{temp} C: CG {temperatures[-1]['cg_db']:.2f} dB, HR3 {hr3:.1f} dB mid-code, "
-                  f"{hr3_held:.1f} dB with the 27 C codes")
-        write_rows(folder / "temperature.csv", temperatures)
-    finally:
-        session.close()
+    rows = []
+    for flo_ghz in LO_RANGE_GHZ:
+        log(f"records: fLO {flo_ghz} GHz")
+        gain, base, steps = reference if flo_ghz == TRIM_GHZ else \
+            switched_records(folder, vdd, corner, flo_ghz * 1e9, f"lo_{flo_ghz:.2f}")
+        kept = held(base, steps, codes)
+        rows.append({"flo_ghz": flo_ghz, "corner": corner, "cg_db": gain,
+                     "hr3_db": rejection_db(base[3]), "hr5_db": rejection_db(base[5]),
+                     "hr3_trimmed_db": rejection_db(kept[3]), "hr5_trimmed_db": rejection_db(kept[5])})
+        print(f"fLO {flo_ghz} GHz: CG {gain:.2f} dB, HR3 {rows[-1]['hr3_db']:.1f} dB mid-code, "
+              f"{rows[-1]['hr3_trimmed_db']:.1f} dB trimmed at {TRIM_GHZ} GHz, HR5 {rows[-1]['hr5_db']:.1f} dB")
+    write_rows(folder / "lo_range.csv", rows)
+
+    temperatures = []
+    for temp in TEMPERATURES:
+        log(f"records: {temp} C at {TRIM_GHZ} GHz")
+        gain, base, steps = switched_records(folder, vdd, corner, TRIM_GHZ * 1e9, f"lo_{temp}C", temp)
+        kept = held(base, steps, codes)
+        temperatures.append({"temp_c": temp, "corner": corner, "cg_db": gain, "hr3_db": rejection_db(base[3]),
+                             "hr3_trimmed_db": rejection_db(kept[3]), "hr5_trimmed_db": rejection_db(kept[5])})
+        print(f"{temp} C: CG {gain:.2f} dB, HR3 {temperatures[-1]['hr3_db']:.1f} dB mid-code, "
+              f"{temperatures[-1]['hr3_trimmed_db']:.1f} dB with the 27 C codes")
+    write_rows(folder / "temperature.csv", temperatures)
     print(f"records_cpu_s = {time.process_time() - started + child_cpu():.1f}")
 
 

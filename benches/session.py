@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FAILURES = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+SINGULAR = re.compile(r"^Warning: singular matrix", re.IGNORECASE)
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -79,6 +81,12 @@ class Session:
         self.transcript.flush()
         text = "".join(output)
         bad = [line for line in output if FAILURES.search(line) and not line.startswith("ngspice ")]
+
+        # A singular first Newton iteration of the operating point is a note when gmin or source
+        # stepping then completes. The LO's dynamic nodes float in the operating point, and the
+        # warning comes and goes with the corner.
+        if bad and all(SINGULAR.search(line) for line in bad) and STEPPED.search(text):
+            bad = []
         if bad:
             raise SimulationError(f"ngspice failed during {commands[0]!r}: {bad[0].strip()}")
         return text

@@ -1,5 +1,6 @@
 """Trim of the outer paths: mid-code run, model solve, trimmed run, one refine where needed."""
 
+import json
 import os
 import re
 import sys
@@ -14,13 +15,11 @@ from benches.session import ROOT, Session, SimulationError, child_cpu, log, reso
 from model.bins import BinPlan  # noqa: E402
 from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
 from model.measure import worst  # noqa: E402
-from model.trim import MID_CODE, refine, rejection_db, solve, step_sensitivity  # noqa: E402
+from model.trim import MID_CODE, refine, rejection_db, solve  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
 PLAN = BinPlan()
-WEIGHT_SUM = 17 + 12 * np.sqrt(2)
-EARLY_STEP = step_sensitivity(-45, WEIGHT_SUM)
-LATE_STEP = step_sensitivity(45, WEIGHT_SUM)
+STEP_TABLE = ROOT / "model" / "trim_steps.json"
 REFINE_BELOW_DB = 50.0
 TRIM_SOURCES = {("i", "early"): "vtie", ("i", "late"): "vtil", ("q", "early"): "vtqe", ("q", "late"): "vtql"}
 OUTPUTS = {"i": "vi", "q": "vq"}
@@ -54,6 +53,15 @@ def if_phases(folder):
     return {quadrature: tuple(values) for quadrature, values in phases.items()}
 
 
+def table_steps(corner):
+    """Early and late step of the third residual for one code, from the switched model's step table."""
+    steps = json.loads(STEP_TABLE.read_text())["steps"]
+    if corner not in steps:
+        raise SimulationError(f"{STEP_TABLE.relative_to(ROOT)}: no steps at {corner}")
+    return [steps[corner][path]["length"] * np.exp(1j * np.deg2rad(steps[corner][path]["angle_deg"]))
+            for path in ("early", "late")]
+
+
 def chain_run(session, folder, tag):
     session.run("set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn) v(rfp) v(rfn) v(vdd) i(vdd)",
                 f"tran 2p {CHAIN_STOP_S:.4g} 0 10p",
@@ -76,6 +84,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.process_time()
+    early_step, late_step = table_steps(os.environ.get("SIGNOFF_CORNER", "tt"))
     phases = if_phases(folder)
     log(f"trim: IF phases {phases}")
 
@@ -91,7 +100,7 @@ def main():
         # solve each quadrature on its own two axes
         clipped = False
         for quadrature, value in before.items():
-            result = solve(value, EARLY_STEP, LATE_STEP)
+            result = solve(value, early_step, late_step)
             clipped |= result.clipped
             codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
             log(f"trim: {quadrature} residual {rejection_db(value):.1f} dB -> codes {result.early} {result.late}")
@@ -103,7 +112,7 @@ def main():
         weak = [q for q in OUTPUTS if runs[-1].hr_db(OUTPUTS[q], "third") < REFINE_BELOW_DB]
         for quadrature in weak:
             first = (codes[quadrature, "early"], codes[quadrature, "late"])
-            result, factor = refine(before[quadrature], after[quadrature], first, EARLY_STEP, LATE_STEP)
+            result, factor = refine(before[quadrature], after[quadrature], first, early_step, late_step)
             clipped |= result.clipped
             codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
             log(f"trim: refine {quadrature}, frame factor {abs(factor):.2f} at {np.degrees(np.angle(factor)):.0f} deg"

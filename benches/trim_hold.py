@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.session import Session, SimulationError, log, resolved, write_deck  # noqa: E402
-from benches.trim import EARLY_STEP, LATE_STEP, OUTPUTS, TRIM_SOURCES, apply_codes, chain_run, if_phases  # noqa: E402
+from benches.trim import OUTPUTS, TRIM_SOURCES, apply_codes, chain_run, if_phases, table_steps  # noqa: E402
 from model.measure import worst  # noqa: E402
 from model.trim import MID_CODE, solve  # noqa: E402
 
@@ -53,7 +53,7 @@ def main():
         codes = {key: MID_CODE for key in TRIM_SOURCES}
         before = chain_run(session, folder, "midcode")
         for quadrature, output in OUTPUTS.items():
-            result = solve(before.residual(output, phases[quadrature]), EARLY_STEP, LATE_STEP)
+            result = solve(before.residual(output, phases[quadrature]), *table_steps(os.environ.get("SIGNOFF_CORNER", "tt")))
             codes[quadrature, "early"], codes[quadrature, "late"] = result.early, result.late
         log(f"trim_hold: codes {codes}")
         apply_codes(session, codes, vdd)

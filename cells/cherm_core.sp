@@ -17,14 +17,17 @@ XMNN_C RAWN_C GNN_C srcn_C VSS sg13_lv_nmos w=25.5u l=0.13u ng=85
 XMFP_C srcp_C VDD VSS VSS sg13_lv_nmos w=25.5u l=2u ng=85
 XMFN_C srcn_C VDD VSS VSS sg13_lv_nmos w=25.5u l=2u ng=85
 
-* early path, 44 fixed fingers and trim slices of 16, 8, 4, 2 and 1
-XMH_E head_E VSS VDD VDD sg13_lv_pmos w=52.8u l=0.13u ng=88
-XMPP_E RAWP_E GPP_E head_E VDD sg13_lv_pmos w=13.2u l=0.13u ng=44
-XMPN_E RAWN_E GPN_E head_E VDD sg13_lv_pmos w=13.2u l=0.13u ng=44
-XMNP_E RAWP_E GNP_E srcp_E VSS sg13_lv_nmos w=13.2u l=0.13u ng=44
-XMNN_E RAWN_E GNN_E srcn_E VSS sg13_lv_nmos w=13.2u l=0.13u ng=44
-XMFP_E srcp_E VDD VSS VSS sg13_lv_nmos w=13.2u l=2u ng=44
-XMFN_E srcn_E VDD VSS VSS sg13_lv_nmos w=13.2u l=2u ng=44
+* early path, 51 fixed fingers and trim slices of 16, 8, 4, 2 and 1
+* Seven fingers over the 44 of a 12-unit path, and seven fewer on the late path, null the
+* residual that the paths' capacitance leaves through the summing node, with the balance
+* capacitors of the quadrature (Quadrature model, harmonic transfer).
+XMH_E head_E VSS VDD VDD sg13_lv_pmos w=61.2u l=0.13u ng=102
+XMPP_E RAWP_E GPP_E head_E VDD sg13_lv_pmos w=15.3u l=0.13u ng=51
+XMPN_E RAWN_E GPN_E head_E VDD sg13_lv_pmos w=15.3u l=0.13u ng=51
+XMNP_E RAWP_E GNP_E srcp_E VSS sg13_lv_nmos w=15.3u l=0.13u ng=51
+XMNN_E RAWN_E GNN_E srcn_E VSS sg13_lv_nmos w=15.3u l=0.13u ng=51
+XMFP_E srcp_E VDD VSS VSS sg13_lv_nmos w=15.3u l=2u ng=51
+XMFN_E srcn_E VDD VSS VSS sg13_lv_nmos w=15.3u l=2u ng=51
 
 * early trim slice 4, 16 fingers, header and footers off with its bit
 XMEP_E4 enb_E4 TE4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -81,14 +84,14 @@ XMNN_E0 RAWN_E GNN_E srcn_E0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMFP_E0 srcp_E0 TE0 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 XMFN_E0 srcn_E0 TE0 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 
-* late path, 44 fixed fingers and trim slices of 16, 8, 4, 2 and 1
-XMH_L head_L VSS VDD VDD sg13_lv_pmos w=52.8u l=0.13u ng=88
-XMPP_L RAWP_L GPP_L head_L VDD sg13_lv_pmos w=13.2u l=0.13u ng=44
-XMPN_L RAWN_L GPN_L head_L VDD sg13_lv_pmos w=13.2u l=0.13u ng=44
-XMNP_L RAWP_L GNP_L srcp_L VSS sg13_lv_nmos w=13.2u l=0.13u ng=44
-XMNN_L RAWN_L GNN_L srcn_L VSS sg13_lv_nmos w=13.2u l=0.13u ng=44
-XMFP_L srcp_L VDD VSS VSS sg13_lv_nmos w=13.2u l=2u ng=44
-XMFN_L srcn_L VDD VSS VSS sg13_lv_nmos w=13.2u l=2u ng=44
+* late path, 37 fixed fingers and trim slices of 16, 8, 4, 2 and 1
+XMH_L head_L VSS VDD VDD sg13_lv_pmos w=44.4u l=0.13u ng=74
+XMPP_L RAWP_L GPP_L head_L VDD sg13_lv_pmos w=11.1u l=0.13u ng=37
+XMPN_L RAWN_L GPN_L head_L VDD sg13_lv_pmos w=11.1u l=0.13u ng=37
+XMNP_L RAWP_L GNP_L srcp_L VSS sg13_lv_nmos w=11.1u l=0.13u ng=37
+XMNN_L RAWN_L GNN_L srcn_L VSS sg13_lv_nmos w=11.1u l=0.13u ng=37
+XMFP_L srcp_L VDD VSS VSS sg13_lv_nmos w=11.1u l=2u ng=37
+XMFN_L srcn_L VDD VSS VSS sg13_lv_nmos w=11.1u l=2u ng=37
 
 * late trim slice 4, 16 fingers, header and footers off with its bit
 XMEP_L4 enb_L4 TL4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -10,7 +10,8 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
 DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extracted core, and
 DR28 and DR29 by the model bench and the trim register. DR30 to DR35 come from the review of
 the finished specification, which read its cells, benches, model and documents, ran the chain at
-the bottom of the LO range and tried the README's first command in a fresh clone.
+the bottom of the LO range and tried the README's first command in a fresh clone. DR36 to DR40
+come from the switched model of the summing node and the design change that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +292,48 @@ the bottom of the LO range and tried the README's first command in a fresh clone
      - Every make target that simulates the core depends on the merged extraction, which is
        rebuilt when the layout script or the merge changes.
      - ``make lo_range`` in a fresh clone built the extraction first (2026-12-20).
+   * - DR36
+     - The model read each path with the LO frozen and predicted about 51 dB of HR3 at mid-code,
+       where the chain read 34.1 dB, so its statistics and LO-range curves did not describe the
+       circuit. The paths interact through the summing node, which no frozen block bench sees.
+     - major
+     - The model treats a quadrature as a linear periodically time-varying network over the
+       sidebands n fLO + f_IF, with each path's Norton data at its quad, the switch conductance
+       against gate voltage, the LO gates over one period and the summing node's admittance, all
+       from block benches at the bench's corner.
+     - Row ``residual_agreement`` (the complex third residual within 0.98e-3 of the model's own
+       32-cycle chain run, 60 dB) at every corner, with the fifth beside it.
+       ``tests/test_harmonic_transfer.py``: frozen-LO folding, a resistive path, and a capacitive
+       path against ``tests/switched_reference.py``.
+   * - DR37
+     - The trim solved with ideal steps at -135 and +135 degrees, but the paths' interaction turns
+       and scales them: the model reads the early step at 63 degrees and 0.89 of its ideal length
+       at tt.
+     - minor
+     - The trim bench, ``trim_hold`` and ``lo_range`` solve with the step table
+       ``model/trim_steps.json``, which ``make steps`` writes from a named model run, and the
+       datasheet tables it.
+     - Rows ``step_table_length`` (5%) and ``step_table_angle`` (3 degrees) compare the table with
+       the model's steps from fresh block data at every corner.
+   * - DR38
+     - The rejection came from the trim. The nominal chain read HR3 of 34.1 dB at mid-code, and the
+       trim spent seven steps on each outer path, which cost HR5 and IRR after trim and made the
+       codes depend on the LO frequency.
+     - major
+     - The outer paths have 51 and 37 fixed fingers, and each center quad input carries 50 fF, so
+       the charge that the paths' capacitance shares with the summing node cancels at the third
+       and fifth harmonics at mid-code.
+     - ``chain`` at every corner (HR3 and HR5 at mid-code), ``trim`` (codes at the ten samples),
+       ``lo_range`` outside CI.
+   * - DR39
+     - The chain's 10 ps step leaves about 5e-4 of error in the third residual, half the model's
+       agreement limit, so a model that agrees with the circuit could miss the row.
+     - minor
+     - The model's agreement run takes 5 ps, which agrees with a 2.5 ps run within 4e-5.
+     - ``residual_agreement``.
+   * - DR40
+     - A session run at ss_hot stopped on "Warning: singular matrix" in the operating point,
+       although ngspice finished it by gmin stepping, because the LO's dynamic nodes float there.
+     - minor
+     - The session passes that warning where gmin or source stepping completes in the same output.
+     - The model bench at ss_hot.

@@ -121,14 +121,14 @@ proc chunks {fingers count} {
 }
 
 # Fingers of each group in the top P tier and in the other P tier
-set split {C {43 42} E {22 22} E4 {8 8} E3 {4 4} E2 {2 2} E1 {1 1} E0 {1 0}
-           L {22 22} L4 {8 8} L3 {4 4} L2 {2 2} L1 {1 1} L0 {1 0}}
+set split {C {43 42} E {26 25} E4 {8 8} E3 {4 4} E2 {2 2} E1 {1 1} E0 {1 0}
+           L {19 18} L4 {8 8} L3 {4 4} L2 {2 2} L1 {1 1} L0 {1 0}}
 
 # Runs of one P tier: columns by group, tap slots and the columns that carry the run's lines
 set runs {
-    E {E E E E E E E4 E4 E3 gate E2 E1 E0} {raw 2}
+    E {E E E E E E E E4 E4 E3 gate E2 E1 E0} {raw 2}
     C {C C C gate C C C C C tap C C C} {raw 5}
-    L {L0 L1 L2 gate L3 L4 L4 L L L L L L} {raw 9}
+    L {L0 L1 L2 gate L3 L4 L4 L L L L L L L} {raw 9}
 }
 
 # Build the slot list of a P tier, with the fingers of one of the two P tiers

@@ -27,7 +27,7 @@ class Mismatch:
 
     finger_sigma: float
     edge_sigma_s: float
-    fixed_fingers: dict = field(default_factory=lambda: {"center": 85, "early": 44, "late": 44})
+    fixed_fingers: dict = field(default_factory=lambda: {"center": 85, "early": 51, "late": 37})
     step_errors: bool = True
 
 
@@ -82,51 +82,64 @@ def drawn_paths(data, quadrature, errors, codes=(MID_CODE, MID_CODE)):
     return paths
 
 
-def figures(data, paths_by_quadrature, bins_hz):
-    """HR3, HR5 and the third residual of each quadrature, and IRR, through the TIA at the tone bins."""
-    wanted, third, fifth = (data.transimpedance_at(frequency) for frequency in bins_hz)
-    result = {"irr_db": image_rejection_db(quadrature_conversion(paths_by_quadrature["i"], 1) * wanted,
-                                           quadrature_conversion(paths_by_quadrature["q"], 1) * wanted)}
-    for quadrature, paths in paths_by_quadrature.items():
-        first = abs(quadrature_conversion(paths, 1) * wanted)
-        result[f"hr3_{quadrature}_db"] = 20 * np.log10(first / abs(quadrature_conversion(paths, 3) * third))
-        result[f"hr5_{quadrature}_db"] = 20 * np.log10(first / abs(quadrature_conversion(paths, 5) * fifth))
-        result[f"residual_{quadrature}"] = third_residual(paths)
+def figures(data, paths_by_quadrature, bins_hz, offsets=None):
+    """HR3, HR5 and the third residual of each quadrature, and IRR, through the TIA at the tone bins.
+
+    offsets[(quadrature, n)] adds to the frozen-LO conversion of harmonic n the part that the
+    switched model finds on top of it, in the same current units, so that a draw's errors
+    move about the switched circuit's own nominal point.
+    """
+    offsets = offsets or {}
+    transimpedance = dict(zip((1, 3, 5), (data.transimpedance_at(frequency) for frequency in bins_hz)))
+
+    def current(quadrature, order):
+        return quadrature_conversion(paths_by_quadrature[quadrature], order) + offsets.get((quadrature, order), 0)
+
+    result = {"irr_db": image_rejection_db(current("i", 1) * transimpedance[1], current("q", 1) * transimpedance[1])}
+    for quadrature in paths_by_quadrature:
+        first = current(quadrature, 1)
+        result[f"hr3_{quadrature}_db"] = 20 * np.log10(abs(first * transimpedance[1])
+                                                       / abs(current(quadrature, 3) * transimpedance[3]))
+        result[f"hr5_{quadrature}_db"] = 20 * np.log10(abs(first * transimpedance[1])
+                                                       / abs(current(quadrature, 5) * transimpedance[5]))
+        unit = first / abs(first)
+        result[f"residual_{quadrature}"] = current(quadrature, 3) * np.conj(unit) ** 3 / abs(first)
     return result
 
 
-def trim_draw(data, errors, bins_hz):
+def trim_draw(data, errors, bins_hz, steps=(EARLY_STEP, LATE_STEP), offsets=None):
     """Trim one draw as the trim bench does: solve, apply, refine once below 50 dB.
 
     Returns the figures at mid-code and after trim, the codes and whether any clipped.
     """
+    early_step, late_step = steps
     codes = {q: (MID_CODE, MID_CODE) for q in QUADRATURES}
-    before = figures(data, {q: drawn_paths(data, q, errors) for q in QUADRATURES}, bins_hz)
+    before = figures(data, {q: drawn_paths(data, q, errors) for q in QUADRATURES}, bins_hz, offsets)
     clipped = 0
     for quadrature in QUADRATURES:
-        result = solve(before[f"residual_{quadrature}"], EARLY_STEP, LATE_STEP)
+        result = solve(before[f"residual_{quadrature}"], early_step, late_step)
         clipped += result.clipped
         codes[quadrature] = (result.early, result.late)
-    after = figures(data, {q: drawn_paths(data, q, errors, codes[q]) for q in QUADRATURES}, bins_hz)
+    after = figures(data, {q: drawn_paths(data, q, errors, codes[q]) for q in QUADRATURES}, bins_hz, offsets)
 
     # refine a quadrature once by the secant step where it is still under 50 dB
     weak = [q for q in QUADRATURES if after[f"hr3_{q}_db"] < REFINE_BELOW_DB]
     for quadrature in weak:
         result, _ = refine(before[f"residual_{quadrature}"], after[f"residual_{quadrature}"], codes[quadrature],
-                           EARLY_STEP, LATE_STEP)
+                           early_step, late_step)
         clipped += result.clipped
         codes[quadrature] = (result.early, result.late)
     if weak:
-        after = figures(data, {q: drawn_paths(data, q, errors, codes[q]) for q in QUADRATURES}, bins_hz)
+        after = figures(data, {q: drawn_paths(data, q, errors, codes[q]) for q in QUADRATURES}, bins_hz, offsets)
     return before, after, codes, clipped
 
 
-def trim_statistics(data, mismatch, bins_hz, draws=200, seed=1):
+def trim_statistics(data, mismatch, bins_hz, draws=200, seed=1, steps=(EARLY_STEP, LATE_STEP), offsets=None):
     """Worst and median figures after trim over fixed-seed draws."""
     rng = np.random.default_rng(seed)
     rows = []
     for _ in range(draws):
-        before, after, codes, clipped = trim_draw(data, draw(mismatch, rng), bins_hz)
+        before, after, codes, clipped = trim_draw(data, draw(mismatch, rng), bins_hz, steps, offsets)
         rows.append({
             "hr3_pre": min(before["hr3_i_db"], before["hr3_q_db"]),
             "hr3_post": min(after["hr3_i_db"], after["hr3_q_db"]),

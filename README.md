@@ -7,9 +7,9 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
  CLK ------->| cherm_lo  |---------------------------+
  RST ------->| 4+8 TSPC  |                           |
              +-----------+                           v
-          +--> gm_outer (early, 44+31 fingers) --> quad (315/135) --+
+          +--> gm_outer (early, 51+31 fingers) --> quad (315/135) --+
  RFP/RFN -+--> gm_center (85 fingers) ----------> quad (0/180) -----+--> cherm_tia --> IP/IN
-          +--> gm_outer (late, 44+31 fingers) --> quad (45/225) ----+
+          +--> gm_outer (late, 37+31 fingers) --> quad (45/225) ----+
           |
           +--> the same three paths ------------> quads (45/225, 90/270, 135/315) --> cherm_tia --> QP/QN
  cherm_bias: VBP to the six transconductors, bias currents and VCM to the two TIAs
@@ -17,7 +17,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 ## How it works
 
-The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers and each outer path has 44 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 12 units and one code step is 1/60 of the path. The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
+The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers, and the early and late paths have 51 and 37 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 67 and 53 fingers and one code step is 1/67 or 1/53 of the path. The outer paths stand 7 fingers either side of the 12-unit weight, and each center quad input carries 50 fF to ground, so that the charge which the paths' capacitance shares with the summing node at every LO edge cancels at the third and fifth harmonics (Model). The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
 Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
@@ -33,21 +33,27 @@ Phase phi below is the LO square wave delayed by phi/360 of a period from the re
 
 ## Model
 
-The model in `model/` computes the mixer from block data, as its equations read. Each path k of a quadrature has an admittance y_k(n) from the RF pins to the TIA input at the tone near n fLO, and an LO that is high from its rise to its fall crossing. For a tone near n fLO the quadrature delivers C_n = sum over k of y_k(n) a_-n,k at IF, with a_-n = (exp(j n rise) - exp(j n fall)) / (-j pi n), and the output is C_n times the TIA's transimpedance at the tone's IF bin. HR3 and HR5 are ratios of those outputs, IRR comes from C_1 of I and Q, and the third-harmonic residual r = C_3 conj(u)^3 / |C_1| is the one that the trim bench reads, so the same solver (`model/trim.py`) computes the codes. Noise folding over the odd harmonics (`model/mixer.py`) is used by the noise bench.
+The model in `model/` computes the mixer from block data, as its equations read. A quadrature is a linear periodically time-varying network (`model/harmonic_transfer.py`). Its signals are vectors over the sidebands f_IF + n fLO, and a waveform g(t) that multiplies a signal is the conversion matrix T[n, m] = c(n - m) of its Fourier coefficients. Path k is a Norton source at its quad input, the current i_k per RF volt in parallel with the path's admittance Y_k (transconductor, coupling capacitor, plates, wiring and quad-input resistor), and its quad carries A_k = G+ - G- and B_k = G+ + G-, where G+ and G- are the conductances of its LO+ and LO- switch pairs over the LO period. The summing node has the TIA's input admittance Y_T and its output gain H. Then
+
+    v_k = (Y_k + B_k)^-1 (i_k + A_k v_s)
+    [Y_T + sum_k (B_k - A_k (Y_k + B_k)^-1 A_k)] v_s = sum_k A_k (Y_k + B_k)^-1 i_k
+
+and the IF output for a tone on sideband m is H(f_IF) v_s at sideband 0. A resistive Y_k commutes back to itself and costs no rejection, while the charge that a capacitive Y_k shares with the summing node at every LO edge moves each path's weight and phase at 3 fLO and 5 fLO differently. The path terms are formed over twice the 48 sidebands kept on each side and cut back, because a product of cut conversion matrices misses its tail. The third-harmonic residual r = C_3 conj(u)^3 / |C_1|, with u the unit phasor of C_1, is the one that the trim bench reads, so the same solver (`model/trim.py`) computes the codes. pytest holds the model to known answers: with no path admittance it is the frozen-LO folding, a resistive admittance into a resistive node costs no rejection, and a capacitive one matches a time-domain reference of ideal switches and linear elements (`tests/switched_reference.py`) within 0.5 dB.
 
 The `model` bench takes every parameter from block simulations at its own corner, through the cells of the configuration, so the quadrature core is its extraction:
 
 | block data | how it is measured |
 |---|---|
-| path admittances at fLO, 3 fLO and 5 fLO | one quadrature into the loaded TIA with the LO frozen, read into a short across the TIA inputs, which stands for the virtual ground that the downconverted current sees. Each path is separated by flipping its own quad. |
-| trim slices | the change in admittance and supply current for each bit from mid-code (bit 4 from code 0) |
-| TIA transimpedance | a test current across the TIA inputs with the short open, at the IF bins |
-| LO crossings and edge time | the generator on the chain's clock, loaded by both cores and the LO wire estimates |
-| third-order coefficients | the transconductors' static transfer with their outputs held, and two IF tones into the loaded TIA |
+| path currents and admittances | one quadrature with every quad open and its quad inputs brought out, each into a probe and 1 uF to ground. The RF source gives i_k at each tone, and a probe driven alone gives Y_k at every sideband out to 96 fLO. |
+| switch conductance | the same deck at 1 MHz, with one quad's LO+ gate held at 25 levels from 0 to VDD |
+| summing node | a test current across the TIA inputs with every quad open, for Y_T and H at every sideband |
+| LO gates | the generator on the chain's clock, loaded by both cores and the LO wire estimates, each line over one period on 2048 points |
+| trim steps | the path currents and admittances again with the early or the late path at code 24 |
+| frozen-LO data, third-order coefficients | the quadrature into the loaded TIA with the LO frozen, the transconductors' static transfer with their outputs held, and two IF tones into the loaded TIA |
 
-In the same run the bench simulates the chain for 32 LO cycles with the wanted tone alone, whose bin 1 is the same 10.9 MHz, and prints the model's conversion gain against it as `cg_err_db`. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time, which is its phase error. The coupling networks' corners lie far below fLO, so their mismatch moves no path phase that matters and is not drawn. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift. The edge sigma comes from the threshold mismatch of the two LO buffer inverters over the edge's slope. Every draw is trimmed as the trim bench trims a sample, on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
+In the same run the bench simulates the chain for 32 LO cycles at mid-code with 10 mV tones near fLO, 3 fLO and 5 fLO on IF bins 2, 3 and 5 of fLO/32, with a 5 ps step, and prints the difference between the model's and the transistors' complex residuals (`residual3_err_db`, `residual5_err_db`) and the frozen-LO model's conversion gain against the chain's (`cg_err_db`). It prints the model's step vectors for one code of the early and the late path and compares them with the trim step table (`model/trim_steps.json`, written by `make steps` with `doc/trim_steps.py`), which the trim bench solves with. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time. Each draw moves the frozen-LO conversions, and the switched model's nominal part on top of them is added to every draw. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift, and the bench runs the draws a second time with the sigma scaled until the codes spread as the ten transistor samples of the trim bench did (0.68 steps rms). Every draw is trimmed as the trim bench trims a sample, with the table's steps on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`, at the matched sigma), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
 
-`make records` runs the model over the LO range (0.15 to 0.35 GHz) and over temperature with the codes of 27 C held, at tt, ss_hot and ff_cold, into `build/records/`, outside CI.
+`make records` runs the switched model over the LO range (0.15 to 0.35 GHz) and over temperature with the codes of 27 C and 0.35 GHz held, at tt, ss_hot and ff_cold, into `build/records/`, outside CI.
 
 ## Ports of `cherm`
 

@@ -11,9 +11,9 @@ You supply one clock at 8 fLO, the RF input from a 100 ohm differential source a
   CLK ------->|  cherm_lo   |-----------------------------------------+
   RST ------->|  Johnson    |                                         |
               +-------------+                                         v
-           +--> transconductor, early (44 + 0..31 fingers) --> quad 315/135 --+
+           +--> transconductor, early (51 + 0..31 fingers) --> quad 315/135 --+
   RFP/RFN -+--> transconductor, center (85 fingers) ----------> quad   0/180 --+--> TIA --> IP/IN
-           +--> transconductor, late (44 + 0..31 fingers) ---> quad  45/225 --+
+           +--> transconductor, late (37 + 0..31 fingers) ---> quad  45/225 --+
            |
            +--> the same three paths ----------------> quads 45/225, 90/270, 135/315 --> TIA --> QP/QN
 
@@ -95,7 +95,7 @@ The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. Wi
 
 ## Trimming
 
-The trim moves the gain of each outer path by 1/60 of the path per code step, from 44 to 75 fingers (codes 0 to 31, 1 finger a step). One step moves the third-harmonic residual by 1.96e-3 of the wanted signal, which is HR3 of 54.1 dB, along an axis at -135 degrees (early path) or +135 degrees (late path). The two axes are at right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal, HR3 of 57.2 dB or better with exact slices.
+The trim moves the gain of each outer path by one finger per code step, from 51 to 82 fingers on the early path and from 37 to 68 on the late path (codes 0 to 31). An ideal path of weight w at LO phase phi would move the third-harmonic residual by -(0.2/(3S)) exp(j 3 phi) per step, 1.96e-3 of the wanted signal along -135 or +135 degrees. In the circuit the paths share the summing node, so the steps are turned and scaled, and the trim solves with the steps of the switched model at each corner, tabled below. The early and late axes still cross near right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal.
 
 Trim each quadrature at 27 C, once for each LO band that you use (see LO range below):
 
@@ -103,8 +103,11 @@ Trim each quadrature at 27 C, once for each LO band that you use (see LO range b
 2. Shift in the mid-code frame 0x84210 and strobe SLOAD. This also releases RST, and the divider starts.
 3. Apply two tones of equal amplitude, one at fLO + 10.9 MHz and one at 3 fLO + 16.4 MHz, and measure the complex outputs H1 and H3 at 10.9 and 16.4 MHz on I and on Q, with the source phasors T1 and T3 of the tones over the same window.
 4. Form each quadrature's residual r = (H3/T3) conj(u)^3 / |H1/T1|, where u is the unit phasor of H1/T1, and take out the TIA's IF phase, exp(-j(phi3 - 3 phi1)), with phi1 and phi3 the TIA's phase at the two IF frequencies. The cube of u removes the LO delay and the window start.
-5. Solve r + a s_E + b s_L = 0 for real a and b, with s_E = -(0.2/(3S)) exp(-j 135 deg), s_L = -(0.2/(3S)) exp(+j 135 deg) and S = 17 + 12 sqrt(2). The codes are 16 + a and 16 + b, rounded to the best of the neighbouring lattice points and held within 0 to 31. `model.trim.solve` does this step, and a code that would leave the range is flagged.
+5. Solve r + a s_E + b s_L = 0 for real a and b, with s_E and s_L the early and late steps of the table below at your corner, as length times exp(j angle). The codes are 16 + a and 16 + b, rounded to the best of the neighbouring lattice points and held within 0 to 31. `model.trim.solve` does this step, and a code that would leave the range is flagged.
 6. Shift in the frame and strobe SLOAD. Where HR3 is still under 50 dB, measure once more and refine by one secant step (`model.trim.refine`), which rescales both axes by the ratio of the measured to the predicted change.
+
+<!-- trim steps, written by doc/trim_steps.py -->
+<!-- end of trim steps -->
 
 A frame is 20 bits, shifted in MSB first in the order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. Change SDATA and SLOAD between 0.5 and 5 ns after a rising edge of SCLK. The register samples SLOAD on the next rising edge, and when it is high it loads all 20 outputs together and does not shift, so the pins stay static while a frame is shifted in. The first load after reset releases RST.
 

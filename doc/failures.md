@@ -118,6 +118,12 @@ The figures after come from `floor` and `tia_loop` on 2026-12-20. The loaded-TIA
 
 The remainder stays open with its cause. The trim removes it on every sample, and the nominal I and Q codes are equal (early 20, late 13), so the trim costs no IRR on the nominal chain.
 
+**Third-harmonic error at mid-code, found in the switched model.** The settled nominal chain read HR3 of 34.1 dB and HR5 of 44.0 dB at tt on the extracted core with the coupling network's loads. The switched model (Model, below) reads 33.6 and 44.4 dB on the same cells and puts the whole error on the capacitive part of each path's admittance at its quad: with that part set to zero it reads 55.5 dB, with the real part halved 33.1 dB. Each path's capacitance holds plus or minus the summing-node voltage and flips with its LO, so it shares charge with the summing node at every edge, and that charge adds to each path a term that the 12 : 17 : 12 weights do not cancel. Each lead below was first read in the model at tt (a design script on the model's block data, 2026-12-20).
+
+1. A larger summing node. 2.5 and 7.5 pF more input shunt per side read 36.5 and 39.5 dB, HR5 53.3 and 59.0 dB. With 2.5 pF more and the outer weights re-centred, the model read 55.3 dB of HR3 at 0.35 GHz and held 55.3 dB at 0.15 GHz with the same codes. A TIA with a 5 pF shunt was run (`tia_loop` and `tia_ac`, 2026-12-20): the differential phase margin fell to 56.1 degrees at tt and 51.9 degrees at ss_cold against 55, and the loop gain at 27.3 MHz to 9.4 dB at ss_hot against its 10 dB budget. It is not taken without a faster OTA, whose earlier attempts cost the IF response at a crossed corner (Bias and TIA).
+2. Less path capacitance. Without the coupling capacitors' plates and routing the model read 36.5 dB. Two thirds of the rest is the transconductors' own drain and wiring capacitance and the switches' junctions, which no layout change removes.
+3. Centred weights. The trim had spent seven steps on the error (nominal codes early 23, late 9). With 51 and 37 fixed fingers, so that mid-code stands where those codes stood, the drawn and extracted core read 53.9 dB of HR3 and only 44.6 dB of HR5 in the model, because a weight difference between the outer paths moves the fifth residual too. The design keeps these weights and adds 50 fF to each center quad input, which the model found to null both residuals at tt together with the new weights (HR3 57.0 dB, HR5 55.8 dB). The nominal chain then read HR3 of 52.2 dB and HR5 of 57.3 dB at tt (`chain` at tt, 2026-12-20, 648 CPU-s). The model reads 45.1 and 45.8 dB at ss_hot and ss_cold, where the LO's center lines switch about 3 ps ahead of the outer lines, and 62.9 dB at ff_cold. At 0.15 GHz it reads 47.2 dB at mid-code, against 34.6 dB before the change, so the error and the balance that cancels it at 0.35 GHz do not move alike with the LO frequency.
+
 ## Drawn core
 
 **Gate nets coupled through neighbouring tracks.** The first extraction of the core put about 350 fF on each gate net, mostly sidewall coupling to the neighbouring metal 2 track 0.26 um away, some of it in antiphase. The tracks are now sorted by signal class with 1.26 um between classes.
@@ -179,6 +185,12 @@ The first drawn core could not have been trimmed. A trim run on its extraction a
 **Finger sigma from the kit narrower than the transistor run.** The model takes the finger's gm sigma from the kit's PMOS threshold and mobility coefficients on the 0.3/0.13 um input device, with the gm's measured sensitivity to a common shift of the PMOS gates. That gives 3.47% at tt. The ten-sample trim run of the CI run of commit 3366d22 spread its codes by about 0.6 steps on each axis (early 21 to 23, late 10 to 13 over 20 quadratures, nominal early 21 and late 11), where the model's 200 draws at 3.47% spread them by 0.48 and 0.44 steps. Redrawing the model's tt block data of 2026-12-20 with the sigma set by hand (a design script), 5% reproduces the transistor spread (0.57 steps), and 7.95%, the finger current sigma of `gm_match`, spreads them by 0.82. The NMOS threshold, which moves the shared output node, and the header are left out of the model's sigma.
 
 **HR3 after trim over 200 draws under 55 dB.** The model's worst draw reads 53.67 dB at tt (median 59.83 dB), and 54.72 dB with exact trim slices. So the slices' step errors do not hold it under 55 dB, and the transconductor finger was not grown. The solver takes one step on the nominal axes, as the trim bench does, and refines only under 50 dB. On the same block data and draws (the design script above), a solver that searched the nominal lattice of the measured slices read 54.19 dB, and one that knew each draw's real slices 55.92 dB at 3.47%, 56.16 dB at 5% and 54.08 dB at 7.95%. Reaching 55 dB needs both a solver that measures each slice and a finger sigma near 5%.
+
+**Frozen-LO model blind to the summing node.** The model read each path's admittance with the LO frozen and predicted about 51 dB of HR3 at mid-code where the chain read 34 to 37 dB. A quadrature is now a linear periodically time-varying network in the model (`model/harmonic_transfer.py`), and its first cut on the tt block data read 33.6 dB against the chain's 34.1 dB, and CG within 0.01 dB.
+
+**Agreement run too coarse for the residual.** The model's residual and its 32-cycle chain run at tt differed by 1.07e-3 of the wanted tone at the third harmonic (59.4 dB, `model` at tt, 2026-12-20), against 0.98e-3. The same chain run with a 5 ps and a 2.5 ps maximum step moved the chain's residual by 5.3e-4 and then by 4e-5 more, and left the model 5.2e-4 away (65.7 dB). So the chain's 10 ps step carries about 5e-4 of error in the residual, and the agreement run takes 5 ps. The chain and trim benches keep 10 ps, whose HR3 readings near 52 dB carry that error, about 1.5 dB.
+
+**Singular first iteration at ss_hot.** The model's agreement run at ss_hot stopped with "Warning: singular matrix: check node xdut.xlo.ck", which the session took for a failure, although ngspice then finished the operating point by gmin stepping. The LO's dynamic nodes float in the operating point, and a run with `noopiter` read the same warning. The session now passes that warning where gmin or source stepping completes in the same output.
 
 ## Testbench pitfalls
 
