@@ -502,14 +502,8 @@ def main():
     log("model: 32-cycle chain run with the wanted, third- and fifth-harmonic tones")
     run = chain_agreement(folder)
     agreement_if = AGREEMENT.wanted * AGREEMENT.bin_hz
-    model_i = data.conversion_gain_db("i", agreement_if)
-    model_q = data.conversion_gain_db("q", agreement_if)
-    print(f"cg_model_i_db = {model_i:.3f}")
-    print(f"cg_model_q_db = {model_q:.3f}")
-    print(f"cg_chain_i_db = {run.cg_db('vi'):.3f}")
-    print(f"cg_chain_q_db = {run.cg_db('vq'):.3f}")
-    print(f"cg_err_db = {max(abs(model_i - run.cg_db('vi')), abs(model_q - run.cg_db('vq'))):.3f}")
     errors = {3: [], 5: []}
+    gain_error = 0.0
     for quadrature, output in (("i", "vi"), ("q", "vq")):
         modelled = blocks.outputs(quadrature, AGREEMENT)
         predicted = residuals(modelled)
@@ -519,7 +513,12 @@ def main():
             errors[harmonic].append(abs(predicted[harmonic] - measured))
             print(f"residual {harmonic} {quadrature}: model {predicted[harmonic]:.5f}, chain {measured:.5f}",
                   file=sys.stderr)
-        print(f"cg_switched_{quadrature}_db = {20 * np.log10(abs(modelled[1])):.3f}")
+        modelled_db = 20 * np.log10(abs(modelled[1]))
+        gain_error = max(gain_error, abs(modelled_db - run.cg_db(output)))
+        print(f"cg_model_{quadrature}_db = {modelled_db:.3f}")
+        print(f"cg_chain_{quadrature}_db = {run.cg_db(output):.3f}")
+        print(f"cg_frozen_{quadrature}_db = {data.conversion_gain_db(quadrature, agreement_if):.3f}")
+    print(f"cg_err_db = {gain_error:.3f}")
     print(f"residual3_err_db = {-20 * np.log10(max(errors[3])):.2f}")
     print(f"residual5_err_db = {-20 * np.log10(max(errors[5])):.2f}")
 

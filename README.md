@@ -51,7 +51,7 @@ The `model` bench takes every parameter from block simulations at its own corner
 | trim steps | the path currents and admittances again with the early or the late path at code 24 |
 | frozen-LO data, third-order coefficients | the quadrature into the loaded TIA with the LO frozen, the transconductors' static transfer with their outputs held, and two IF tones into the loaded TIA |
 
-In the same run the bench simulates the chain for 32 LO cycles at mid-code with 10 mV tones near fLO, 3 fLO and 5 fLO on IF bins 2, 3 and 5 of fLO/32, with a 5 ps step, and prints the difference between the model's and the transistors' complex residuals (`residual3_err_db`, `residual5_err_db`) and the frozen-LO model's conversion gain against the chain's (`cg_err_db`). It prints the model's step vectors for one code of the early and the late path and compares them with the trim step table (`model/trim_steps.json`, written by `make steps` with `doc/trim_steps.py`), which the trim bench solves with. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time. Each draw moves the frozen-LO conversions, and the switched model's nominal part on top of them is added to every draw. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift, and the bench runs the draws a second time with the sigma scaled until the codes spread as the ten transistor samples of the trim bench did (0.68 steps rms). Every draw is trimmed as the trim bench trims a sample, with the table's steps on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`, at the matched sigma), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
+In the same run the bench simulates the chain for 32 LO cycles at mid-code with 10 mV tones near fLO, 3 fLO and 5 fLO on IF bins 2, 3 and 5 of fLO/32, with a 5 ps step, and prints the difference between the model's and the transistors' complex residuals (`residual3_err_db`, `residual5_err_db`) and conversion gains (`cg_err_db`), with the frozen-LO model's gain beside them. It prints the model's step vectors for one code of the early and the late path and compares them with the trim step table (`model/trim_steps.json`, written by `make steps` with `doc/trim_steps.py`), which the trim bench solves with. It then draws 200 fixed-seed mismatch samples (seed 1): the gain of each path's fixed fingers and of every trim slice, each with a sigma of finger_sigma / sqrt(fingers), and each path's LO edge time. Each draw moves the frozen-LO conversions, and the switched model's nominal part on top of them is added to every draw. The finger sigma comes from the kit's PMOS threshold and mobility mismatch coefficients on the 0.3/0.13 um input device, scaled by the measured sensitivity of the gm to a common PMOS gate shift, and the bench runs the draws a second time with the sigma scaled until the codes spread as the ten transistor samples of the trim bench did (0.68 steps rms). Every draw is trimmed as the trim bench trims a sample, with the table's steps on the irregular lattice of its own slices, and the bench prints the worst HR3 after trim (`hr3_post_mc_db`, at the matched sigma), its median, the worst with exact slices, the worst HR5 and IRR after trim and the number of clipped codes. The in-band IIP3 combines the transconductors' intercept with the TIA's, referred to the RF pins through the quadrature's current conversion, into 100 ohm differential.
 
 `make records` runs the switched model over the LO range (0.15 to 0.35 GHz) and over temperature with the codes of 27 C and 0.35 GHz held, at tt, ss_hot and ff_cold, into `build/records/`, outside CI.
 
