@@ -3,20 +3,23 @@
 + LO_QE_P LO_QE_N LO_QC_P LO_QC_N LO_QL_P LO_QL_N
 
 * square the clock, with separate drivers for the counter and the retiming stages
-XCKI CLK ckb VDD VSS cherm_lo_inv wn=14u wp=36u ngn=7 ngp=18 $ 70 fF, 3.5 ps on the 50 ohm source
+* The counter has its own input inverter. On a shared clock-bar node its load changed with the
+* counter state and moved the retiming edges by up to 1.2 ps from one clock to the next.
+XCKI CLK ckb VDD VSS cherm_lo_inv wn=12u wp=30u ngn=6 ngp=15 $ both input inverters load CLK with about 90 fF, 4.5 ps on the 50 ohm source
 XCKR ckb ck VDD VSS cherm_lo_inv wn=28u wp=70u ngn=14 ngp=35 $ eight retiming stages, about 250 fF
-XCKC ckb ckc VDD VSS cherm_lo_inv wn=12u wp=30u ngn=6 ngp=15 $ four counter stages, about 100 fF
+XCKB CLK ckbc VDD VSS cherm_lo_inv wn=6u wp=16u ngn=3 ngp=8 $ same fan-out as XCKI, so ckbc keeps the timing of ckb
+XCKC ckbc ckc VDD VSS cherm_lo_inv wn=12u wp=30u ngn=6 ngp=15 $ four counter stages, about 100 fF
 XRSI RST rstn VDD VSS cherm_lo_inv wn=0.5u wp=1u ngn=1 ngp=1
 
 * Johnson counter, outputs alternate in polarity (q0 = Q0, q1n = NOT Q1, q2 = Q2, q3n = NOT Q3).
 * Stage 0 samples the self-correcting D0 = NOR(Q3, Q2 AND NOT Q1) in its own input latch.
-* Every input latch is closed by CKB while Y evaluates. An open pull-down let a fast Q3
+* Every input latch is closed by CKBC while Y evaluates. An open pull-down let a fast Q3
 * collapse Y0 before it had settled, and the counter lost a state at ss_hot.
 XM0P1 p0a q3 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 $ three-high stack, critical rise
 XM0P2 p0b q2 p0a VDD sg13_lv_pmos w=5u l=0.13u ng=2
 XM0P3 p0b q1n p0a VDD sg13_lv_pmos w=5u l=0.13u ng=2
 XM0P4 x0 ckc p0b VDD sg13_lv_pmos w=5u l=0.13u ng=2
-XM0N0 x0 ckb e0 VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ holds X through the evaluation
+XM0N0 x0 ckbc e0 VSS sg13_lv_nmos w=5u l=0.13u ng=2 $ holds X through the evaluation
 XM0N1 e0 q3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM0N2 e0 q2 n0a VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XM0N3 n0a q1n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -32,7 +35,7 @@ XM0N8 q0 RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * stage 1, reset high
 XM1P1 p1a q0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM1P2 x1 ckc p1a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM1N0 x1 ckb e1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
+XM1N0 x1 ckbc e1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM1N1 e1 q0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM1P3 y1 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
 XM1N2 y1 x1 n1b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
@@ -46,7 +49,7 @@ XM1N6 n1d rstn VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ cuts the pull-down durin
 * stage 2, reset low
 XM2P1 p2a q1n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM2P2 x2 ckc p2a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM2N0 x2 ckb e2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
+XM2N0 x2 ckbc e2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM2N1 e2 q1n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM2P3 y2 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
 XM2N2 y2 x2 n2b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
@@ -60,7 +63,7 @@ XM2N6 q2 RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, the pull-up is cu
 * stage 3, reset high
 XM3P1 p3a q2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ single input, so the latch needs only a two-high stack
 XM3P2 x3 ckc p3a VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM3N0 x3 ckb e3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
+XM3N0 x3 ckbc e3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ holds X through the evaluation, as in stage 0
 XM3N1 e3 q2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XM3P3 y3 ckc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ precharges Y within the low phase at ss_hot
 XM3N2 y3 x3 n3b VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ Y falls well ahead of the output pull-down, as in stage 0
@@ -99,28 +102,42 @@ XBQCP2 bqcp LO_QC_P VDD VSS cherm_lo_inv wn=24u wp=48u ngn=12 ngp=24
 XBQCN1 p270 bqcn VDD VSS cherm_lo_inv wn=8u wp=16u ngn=4 ngp=8
 XBQCN2 bqcn LO_QC_N VDD VSS cherm_lo_inv wn=24u wp=48u ngn=12 ngp=24
 
-* Outer final stages are set to match the center delay at tt, not to 12/17 of the center.
-* The fixed 20 fF of wire and the Miller load on the first stage both favour the smaller buffer.
-XBIEP1 p315 biep VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBIEP2 biep LO_IE_P VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBIEN1 p135 bien VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBIEN2 bien LO_IE_N VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBILP1 p045 bilp VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBILP2 bilp LO_IL_P VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBILN1 p225 biln VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBILN2 biln LO_IL_N VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBQEP1 p045 bqep VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBQEP2 bqep LO_QE_P VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBQEN1 p225 bqen VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBQEN2 bqen LO_QE_N VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBQLP1 p135 bqlp VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBQLP2 bqlp LO_QL_P VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
-XBQLN1 p315 bqln VDD VSS cherm_lo_inv wn=6u wp=12u ngn=3 ngp=6
-XBQLN2 bqln LO_QL_N VDD VSS cherm_lo_inv wn=18.7u wp=40.4u ngn=10 ngp=20
+* Outer buffers are a 12/17 copy of the center chain, as their switches are, so the two track over
+* the corners. Buffers tuned to match at tt only left the outer lines 1 to 1.5 ps late at ss_hot.
+XBIEP1 p315 biep VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBIEP2 biep LO_IE_P VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16 $ under the exact 16.9u/33.9u, which ran 0.4 to 1.3 ps slow over the corners
+XBIEN1 p135 bien VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBIEN2 bien LO_IE_N VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBILP1 p045 bilp VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBILP2 bilp LO_IL_P VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBILN1 p225 biln VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBILN2 biln LO_IL_N VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBQEP1 p045 bqep VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBQEP2 bqep LO_QE_P VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBQEN1 p225 bqen VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBQEN2 bqen LO_QE_N VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBQLP1 p135 bqlp VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBQLP2 bqlp LO_QL_P VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
+XBQLN1 p315 bqln VDD VSS cherm_lo_inv wn=5.65u wp=11.3u ngn=3 ngp=6
+XBQLN2 bqln LO_QL_N VDD VSS cherm_lo_inv wn=16.2u wp=33u ngn=8 ngp=16
 
-* Dummy inputs give the even phases the load of two outer buffers (2 x 6u against 8u + 4u).
-XD000 p000 d000 VDD VSS cherm_lo_inv wn=4u wp=8u ngn=2 ngp=4
-XD090 p090 d090 VDD VSS cherm_lo_inv wn=4u wp=8u ngn=2 ngp=4
-XD180 p180 d180 VDD VSS cherm_lo_inv wn=4u wp=8u ngn=2 ngp=4
-XD270 p270 d270 VDD VSS cherm_lo_inv wn=4u wp=8u ngn=2 ngp=4
+* Dummy buffers give the even phases the load of two outer buffers (2 x 5.65u against 8u + 3.3u).
+* Each dummy drives the gate of a dummy final stage. Left open, its output swung fast, its Miller
+* charge slowed the tail of the even phases, and the center first stage ran 3 ps slow at tt.
+XD000 p000 d000 VDD VSS cherm_lo_inv wn=3.3u wp=6.6u ngn=2 ngp=3
+XDF000 d000 e000 VDD VSS cherm_lo_inv wn=9.9u wp=19.8u ngn=5 ngp=10
+XD090 p090 d090 VDD VSS cherm_lo_inv wn=3.3u wp=6.6u ngn=2 ngp=3
+XDF090 d090 e090 VDD VSS cherm_lo_inv wn=9.9u wp=19.8u ngn=5 ngp=10
+XD180 p180 d180 VDD VSS cherm_lo_inv wn=3.3u wp=6.6u ngn=2 ngp=3
+XDF180 d180 e180 VDD VSS cherm_lo_inv wn=9.9u wp=19.8u ngn=5 ngp=10
+XD270 p270 d270 VDD VSS cherm_lo_inv wn=3.3u wp=6.6u ngn=2 ngp=3
+XDF270 d270 e270 VDD VSS cherm_lo_inv wn=9.9u wp=19.8u ngn=5 ngp=10
+
+* pad the center lines to 17/12 of the outer wire load
+* The 20 fF wire estimate and the core's own LO wiring (6.0 fF outer, 6.9 fF center) do not scale
+* with the switches, so each center line gets 10 fF of MIM to keep the 17/12 ratio.
+XCICP LO_IC_P VSS cap_cmim w=2.55u l=2.55u
+XCICN LO_IC_N VSS cap_cmim w=2.55u l=2.55u
+XCQCP LO_QC_P VSS cap_cmim w=2.55u l=2.55u
+XCQCN LO_QC_N VSS cap_cmim w=2.55u l=2.55u
 .ends cherm_lo

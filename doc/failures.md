@@ -88,6 +88,14 @@ A sixth variant, the output sources 15% smaller with the Miller capacitor as bui
 
 **Operating point fails at ss_cold.** Every dynamic node floats in the operating point with the clock low, and at ss_cold gmin and source stepping both failed. The testbenches set `rshunt=1e12`, which ties every node to ground through 1 Tohm and changes no figure at tt or ss_hot.
 
+**Precharged node under the evaluate input.** To stop the retiming outputs from following the data arrival, the node between the data and clock devices of the evaluate stage was precharged to VDD by a clocked PMOS. When the clock rose, that node fell the full supply and pulled the floating latch node X down through the gate of the data device, so the rising outputs came 45 ps later than before and the differential crossings read -23 to +10 ps from ideal at ss_hot (skew deck with both extracted cores as the LO load, 2026-12-20). The precharge was removed in favour of a 0.5 um bleeder gated by the inverted clock, which holds the node at one level whatever the time that X rose.
+
+**Wider retiming latch with the bleeder.** With the bleeder in place, the latch PMOS of every retiming flip-flop was widened from 3 to 5 um so that X would rise sooner after a late data fall. The extra drain on X and the extra load on the counter outputs left X of the 270 degree flip-flop at 0.55 V when the clock rose at ss_hot, because q2 rises slowly through its stacked pull-up and the 1 um latch pull-down could not discharge X in time. That phase glitched, and the Q center rise read +8.9 ps (skew deck, ss_hot, 2026-12-20). The latch was kept at 3 um.
+
+**Outer buffers as a 12/17 copy with open dummies.** The outer chains were scaled to exactly 12/17 of the center chain and the center lines were padded with 10 fF of MIM, so that wire and switch load scale together. The outer lines then came 1.4 to 2.3 ps early at tt and 0.8 to 1.6 ps early at ss_hot (skew deck, 2026-12-20). The open dummy inverters on the even phases switched fast, and their Miller charge slowed the tail of those phases, so the center first stage ran 3.2 ps slower than the scaled outer one at tt. Each dummy now drives the gate of a dummy final stage, and the outer final stage was narrowed from 16.9u/33.9u to 16.2u/33u, which matched both chains within 0.11 ps at all four corners in a deck of the two chains alone.
+
+**Bleeder on the shared clock.** With the bleeder and the scaled buffers but the counter still clocked from the shared clock-bar node, the crossings spread from -0.76 to +1.44 ps at ss_hot and from -1.06 to +1.64 ps at ss_cold with a 0.3 um bleeder, and from -0.70 to +1.37 ps at ss_hot with 0.5 um (skew deck, 2026-12-20). The retiming clock edges moved by up to 1.2 ps from one clock to the next, because the counter's latch gates and clock driver loaded the clock-bar node differently in each state. The counter now has its own input inverter. The earlier attempt with a separate counter clock (above) left the data arrival in place, which is why it did not help at ss_hot then.
+
 ## Chain and trim testbenches
 
 **IF phase from the chain's own operating point.** The first trim bench injected a test current at the TIA summing nodes of the chain and read the IF phase in an `.ac` run. The LO generator has no defined state in an operating point, so some quads loaded the summing nodes and the phase at bin 2 read -52 degrees instead of about -9.5. The third-harmonic frame, which takes three times the bin 2 phase, was then 80 degrees off. The IF phase now comes from a loaded TIA (`benches/tia_load.sp`), the same circuit that `tia_ac` measures.
