@@ -96,6 +96,8 @@ A sixth variant, the output sources 15% smaller with the Miller capacitor as bui
 
 **Bleeder on the shared clock.** With the bleeder and the scaled buffers but the counter still clocked from the shared clock-bar node, the crossings spread from -0.76 to +1.44 ps at ss_hot and from -1.06 to +1.64 ps at ss_cold with a 0.3 um bleeder, and from -0.70 to +1.37 ps at ss_hot with 0.5 um (skew deck, 2026-12-20). The retiming clock edges moved by up to 1.2 ps from one clock to the next, because the counter's latch gates and clock driver loaded the clock-bar node differently in each state. The counter now has its own input inverter. The earlier attempt with a separate counter clock (above) left the data arrival in place, which is why it did not help at ss_hot then.
 
+**Wider bleeder for the single-ended skew at ss_cold.** With the 0.5 um bleeder the differential crossings sit within 0.51 ps of ideal at ss_cold, but the single-ended skew of `lo_timing` reads 1.23 ps there, because the rising edge of the 90 degree phase, whose data q2n falls last, still comes early. A 0.7 um bleeder brought it to 0.94 ps at ss_cold and 0.41 ps at ss_hot, but the divider path read 270.97 ps at ss_hot against the 270 ps budget (`lo_timing` decks of the committed cells with only the bleeder changed, 2026-12-20). The bleeder stays at 0.5 um, where the path reads 269.97 ps.
+
 ## Chain and trim testbenches
 
 **IF phase from the chain's own operating point.** The first trim bench injected a test current at the TIA summing nodes of the chain and read the IF phase in an `.ac` run. The LO generator has no defined state in an operating point, so some quads loaded the summing nodes and the phase at bin 2 read -52 degrees instead of about -9.5. The third-harmonic frame, which takes three times the bin 2 phase, was then 80 degrees off. The IF phase now comes from a loaded TIA (`benches/tia_load.sp`), the same circuit that `tia_ac` measures.
