@@ -18,9 +18,10 @@ XMFP_C srcp_C VDD VSS VSS sg13_lv_nmos w=25.5u l=2u ng=85
 XMFN_C srcn_C VDD VSS VSS sg13_lv_nmos w=25.5u l=2u ng=85
 
 * early path, 51 fixed fingers and trim slices of 16, 8, 4, 2 and 1
-* Seven fingers over the 44 of a 12-unit path, and seven fewer on the late path, null the
-* residual that the paths' capacitance leaves through the summing node, with the balance
-* capacitors of the quadrature (Quadrature model, harmonic transfer).
+* Seven fingers over the 44 of a 12-unit path, and six fewer on the late path, cancel the
+* residual that the paths' capacitance leaves through the summing node, with the center
+* balance capacitors of the quadrature. The late path sits one finger over the typical null,
+* which centres the residual between the slow and the fast corners.
 XMH_E head_E VSS VDD VDD sg13_lv_pmos w=61.2u l=0.13u ng=102
 XMPP_E RAWP_E GPP_E head_E VDD sg13_lv_pmos w=15.3u l=0.13u ng=51
 XMPN_E RAWN_E GPN_E head_E VDD sg13_lv_pmos w=15.3u l=0.13u ng=51
@@ -84,14 +85,14 @@ XMNN_E0 RAWN_E GNN_E srcn_E0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMFP_E0 srcp_E0 TE0 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 XMFN_E0 srcn_E0 TE0 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 
-* late path, 37 fixed fingers and trim slices of 16, 8, 4, 2 and 1
-XMH_L head_L VSS VDD VDD sg13_lv_pmos w=44.4u l=0.13u ng=74
-XMPP_L RAWP_L GPP_L head_L VDD sg13_lv_pmos w=11.1u l=0.13u ng=37
-XMPN_L RAWN_L GPN_L head_L VDD sg13_lv_pmos w=11.1u l=0.13u ng=37
-XMNP_L RAWP_L GNP_L srcp_L VSS sg13_lv_nmos w=11.1u l=0.13u ng=37
-XMNN_L RAWN_L GNN_L srcn_L VSS sg13_lv_nmos w=11.1u l=0.13u ng=37
-XMFP_L srcp_L VDD VSS VSS sg13_lv_nmos w=11.1u l=2u ng=37
-XMFN_L srcn_L VDD VSS VSS sg13_lv_nmos w=11.1u l=2u ng=37
+* late path, 38 fixed fingers and trim slices of 16, 8, 4, 2 and 1
+XMH_L head_L VSS VDD VDD sg13_lv_pmos w=45.6u l=0.13u ng=76
+XMPP_L RAWP_L GPP_L head_L VDD sg13_lv_pmos w=11.4u l=0.13u ng=38
+XMPN_L RAWN_L GPN_L head_L VDD sg13_lv_pmos w=11.4u l=0.13u ng=38
+XMNP_L RAWP_L GNP_L srcp_L VSS sg13_lv_nmos w=11.4u l=0.13u ng=38
+XMNN_L RAWN_L GNN_L srcn_L VSS sg13_lv_nmos w=11.4u l=0.13u ng=38
+XMFP_L srcp_L VDD VSS VSS sg13_lv_nmos w=11.4u l=2u ng=38
+XMFN_L srcn_L VDD VSS VSS sg13_lv_nmos w=11.4u l=2u ng=38
 
 * late trim slice 4, 16 fingers, header and footers off with its bit
 XMEP_L4 enb_L4 TL4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

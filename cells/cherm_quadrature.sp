@@ -16,15 +16,15 @@ XCNP_C RFP gnp_c cap_cmim w=25.8u l=25.8u
 XCPN_C RFN gpn_c cap_cmim w=25.8u l=25.8u
 XCNN_C RFN gnn_c cap_cmim w=25.8u l=25.8u
 
-* outer input coupling scaled to the gate fingers (82 early, 68 late), so the divider matches the center path
+* outer input coupling scaled to the gate fingers (82 early, 69 late), so the divider matches the center path
 XCPP_E RFP gpp_e cap_cmim w=25.8u l=24.89u
 XCNP_E RFP gnp_e cap_cmim w=25.8u l=24.89u
 XCPN_E RFN gpn_e cap_cmim w=25.8u l=24.89u
 XCNN_E RFN gnn_e cap_cmim w=25.8u l=24.89u
-XCPP_L RFP gpp_l cap_cmim w=25.8u l=20.64u
-XCNP_L RFP gnp_l cap_cmim w=25.8u l=20.64u
-XCPN_L RFN gpn_l cap_cmim w=25.8u l=20.64u
-XCNN_L RFN gnn_l cap_cmim w=25.8u l=20.64u
+XCPP_L RFP gpp_l cap_cmim w=25.8u l=20.94u
+XCNP_L RFP gnp_l cap_cmim w=25.8u l=20.94u
+XCPN_L RFN gpn_l cap_cmim w=25.8u l=20.94u
+XCNN_L RFN gnn_l cap_cmim w=25.8u l=20.94u
 
 * gate bias, 200 kohm each
 * The resistors are this large because their noise current meets the 1 pF coupling. At 150 MHz
@@ -55,8 +55,8 @@ XCON_L rawn_l inn_l cap_cmim w=63.2u l=63.2u
 * center balance capacitors, 50 fF on each center quad input
 * Each path's capacitance at its quad flips sign with its LO and shares charge with the
 * summing node, which leaves a third- and fifth-harmonic residual that the path weights do not
-* cancel. With the outer paths at 51 and 37 fixed fingers, this much more on the center path
-* nulls both residuals in the quadrature's harmonic transfer model at typical.
+* cancel. With the outer paths at 51 and 38 fixed fingers, this much more on the center path
+* cancels both residuals in the quadrature's switched model (README, Model).
 XCB_P inp_c VSS cap_cmim w=5.77u l=5.77u
 XCB_N inn_c VSS cap_cmim w=5.77u l=5.77u
 
@@ -90,10 +90,10 @@ CPLATE_CPP_E RFP VSS 7.4f
 CPLATE_CNP_E RFP VSS 7.4f
 CPLATE_CPN_E RFN VSS 7.4f
 CPLATE_CNN_E RFN VSS 7.4f
-CPLATE_CPP_L RFP VSS 6.3f
-CPLATE_CNP_L RFP VSS 6.3f
-CPLATE_CPN_L RFN VSS 6.3f
-CPLATE_CNN_L RFN VSS 6.3f
+CPLATE_CPP_L RFP VSS 6.4f
+CPLATE_CNP_L RFP VSS 6.4f
+CPLATE_CPN_L RFN VSS 6.4f
+CPLATE_CNN_L RFN VSS 6.4f
 
 * gate routing
 CWIRE_GPP_C gpp_c VSS 8f

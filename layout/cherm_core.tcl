@@ -122,7 +122,7 @@ proc chunks {fingers count} {
 
 # Fingers of each group in the top P tier and in the other P tier
 set split {C {43 42} E {26 25} E4 {8 8} E3 {4 4} E2 {2 2} E1 {1 1} E0 {1 0}
-           L {19 18} L4 {8 8} L3 {4 4} L2 {2 2} L1 {1 1} L0 {1 0}}
+           L {19 19} L4 {8 8} L3 {4 4} L2 {2 2} L1 {1 1} L0 {1 0}}
 
 # Runs of one P tier: columns by group, tap slots and the columns that carry the run's lines
 set runs {

@@ -27,7 +27,7 @@ class Mismatch:
 
     finger_sigma: float
     edge_sigma_s: float
-    fixed_fingers: dict = field(default_factory=lambda: {"center": 85, "early": 51, "late": 37})
+    fixed_fingers: dict = field(default_factory=lambda: {"center": 85, "early": 51, "late": 38})
     step_errors: bool = True
 
 

@@ -13,7 +13,7 @@ You supply one clock at 8 fLO, the RF input from a 100 ohm differential source a
               +-------------+                                         v
            +--> transconductor, early (51 + 0..31 fingers) --> quad 315/135 --+
   RFP/RFN -+--> transconductor, center (85 fingers) ----------> quad   0/180 --+--> TIA --> IP/IN
-           +--> transconductor, late (37 + 0..31 fingers) ---> quad  45/225 --+
+           +--> transconductor, late (38 + 0..31 fingers) ---> quad  45/225 --+
            |
            +--> the same three paths ----------------> quads 45/225, 90/270, 135/315 --> TIA --> QP/QN
 
@@ -95,7 +95,7 @@ The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. Wi
 
 ## Trimming
 
-The trim moves the gain of each outer path by one finger per code step, from 51 to 82 fingers on the early path and from 37 to 68 on the late path (codes 0 to 31). An ideal path of weight w at LO phase phi would move the third-harmonic residual by -(0.2/(3S)) exp(j 3 phi) per step, 1.96e-3 of the wanted signal along -135 or +135 degrees. In the circuit the paths share the summing node, so the steps are turned and scaled, and the trim solves with the steps of the switched model at each corner, tabled below. The early and late axes still cross near right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal.
+The trim moves the gain of each outer path by one finger per code step, from 51 to 82 fingers on the early path and from 38 to 69 on the late path (codes 0 to 31). An ideal path of weight w at LO phase phi would move the third-harmonic residual by -(0.2/(3S)) exp(j 3 phi) per step, 1.96e-3 of the wanted signal along -135 or +135 degrees. In the circuit the paths share the summing node, so the steps are turned and scaled, and the trim solves with the steps of the switched model at each corner, tabled below. The early and late axes still cross near right angles, so any residual inside the range has a code pair that leaves at most half a lattice diagonal.
 
 Trim each quadrature at 27 C, once for each LO band that you use (see LO range below):
 
