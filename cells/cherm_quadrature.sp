@@ -52,13 +52,14 @@ XCON_E rawn_e inn_e cap_cmim w=63.2u l=63.2u
 XCOP_L rawp_l inp_l cap_cmim w=63.2u l=63.2u
 XCON_L rawn_l inn_l cap_cmim w=63.2u l=63.2u
 
-* center balance capacitors, 50 fF on each center quad input
+* center balance capacitors, 44 fF on each center quad input
 * Each path's capacitance at its quad flips sign with its LO and shares charge with the
 * summing node, which leaves a third- and fifth-harmonic residual that the path weights do not
-* cancel. With the outer paths at 51 and 38 fixed fingers, this much more on the center path
-* cancels both residuals in the quadrature's switched model (README, Model).
-XCB_P inp_c VSS cap_cmim w=5.77u l=5.77u
-XCB_N inn_c VSS cap_cmim w=5.77u l=5.77u
+* cancel. With the outer paths at 51 and 38 fixed fingers, about this much more on the center
+* path cancels both residuals in the quadrature's switched model (README, Model). 44 rather
+* than 50 fF centres the third residual between ss_hot and ff_cold.
+XCB_P inp_c VSS cap_cmim w=5.41u l=5.41u
+XCB_N inn_c VSS cap_cmim w=5.41u l=5.41u
 
 * quad inputs held at the TIA's common mode (CMO), 100 kohm for the outer paths and 71 kohm for the center
 * The quad side of each coupling capacitor has no DC path while the LO is stopped, so the

@@ -320,7 +320,7 @@ come from the switched model of the summing node and the design change that it l
        trim spent seven steps on each outer path, which cost HR5 and IRR after trim and made the
        codes depend on the LO frequency.
      - major
-     - The outer paths have 51 and 38 fixed fingers, and each center quad input carries 50 fF, so
+     - The outer paths have 51 and 38 fixed fingers, and each center quad input carries 44 fF, so
        the charge that the paths' capacitance shares with the summing node cancels at the third
        and fifth harmonics at mid-code.
      - ``chain`` at every corner (HR3 and HR5 at mid-code), ``trim`` (codes at the ten samples),

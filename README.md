@@ -17,7 +17,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 ## How it works
 
-The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers, and the early and late paths have 51 and 38 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 67 and 54 fingers and one code step is 1/67 or 1/54 of the path. The outer paths stand 7 fingers over and 6 under the 12-unit weight, and each center quad input carries 50 fF to ground, so that the charge which the paths' capacitance shares with the summing node at every LO edge cancels at the third and fifth harmonics (Model). The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
+The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers, and the early and late paths have 51 and 38 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 67 and 54 fingers and one code step is 1/67 or 1/54 of the path. The outer paths stand 7 fingers over and 6 under the 12-unit weight, and each center quad input carries 44 fF to ground, so that the charge which the paths' capacitance shares with the summing node at every LO edge cancels at the third and fifth harmonics (Model). The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
 Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 

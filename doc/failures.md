@@ -149,7 +149,7 @@ The remainder stays open with its cause. The trim removes it on every sample, an
 
 1. A larger summing node. 2.5 and 7.5 pF more input shunt per side read 36.5 and 39.5 dB, HR5 53.3 and 59.0 dB. With 2.5 pF more and the outer weights re-centred, the model read 55.3 dB of HR3 at 0.35 GHz and held 55.3 dB at 0.15 GHz with the same codes. A TIA with a 5 pF shunt was run (`tia_loop` and `tia_ac`, 2026-12-20): the differential phase margin fell to 56.1 degrees at tt and 51.9 degrees at ss_cold against 55, and the loop gain at 27.3 MHz to 9.4 dB at ss_hot against its 10 dB budget. It is not taken without a faster OTA, whose earlier attempts cost the IF response at a crossed corner (Bias and TIA).
 2. Less path capacitance. Without the coupling capacitors' plates and routing the model read 36.5 dB. Two thirds of the rest is the transconductors' own drain and wiring capacitance and the switches' junctions, which no layout change removes.
-3. Centred weights. The trim had spent seven steps on the error (nominal codes early 23, late 9). With 51 and 37 fixed fingers, so that mid-code stands where those codes stood, the drawn and extracted core read 53.9 dB of HR3 and only 44.6 dB of HR5 in the model, because a weight difference between the outer paths moves the fifth residual too. The design keeps these weights and adds 50 fF to each center quad input, which the model found to null both residuals at tt together with the new weights (HR3 57.0 dB, HR5 55.8 dB). The nominal chain then read HR3 of 52.2 dB and HR5 of 57.3 dB at tt (`chain` at tt, 2026-12-20, 648 CPU-s). The model read 45.1 and 45.8 dB at ss_hot and ss_cold, where the LO's center lines switched about 3 ps ahead of the outer lines, and 62.9 dB at ff_cold. With that skew removed (LO generator) it read 46.2 and 47.6 dB, because the slower LO edges and the summing node at the slow corners move the residual as well. The late path then took one finger more (38), which centres the residual between the slow and the fast corners and read 62.0, 50.9, 53.5 and 51.0 dB of HR3 and 62.8, 53.4, 52.5 and 66.4 dB of HR5 at tt, ss_hot, ss_cold and ff_cold in the model (with the finger added to the block data of 37, a design script). At 0.15 GHz it reads 47.2 dB at mid-code, against 34.6 dB before the change, so the error and the balance that cancels it at 0.35 GHz do not move alike with the LO frequency.
+3. Centred weights. The trim had spent seven steps on the error (nominal codes early 23, late 9). With 51 and 37 fixed fingers, so that mid-code stands where those codes stood, the drawn and extracted core read 53.9 dB of HR3 and only 44.6 dB of HR5 in the model, because a weight difference between the outer paths moves the fifth residual too. The design keeps these weights and adds 50 fF to each center quad input, which the model found to null both residuals at tt together with the new weights (HR3 57.0 dB, HR5 55.8 dB). The nominal chain then read HR3 of 52.2 dB and HR5 of 57.3 dB at tt (`chain` at tt, 2026-12-20, 648 CPU-s). The model read 45.1 and 45.8 dB at ss_hot and ss_cold, where the LO's center lines switched about 3 ps ahead of the outer lines, and 62.9 dB at ff_cold. With that skew removed (LO generator) it read 46.2 and 47.6 dB, because the slower LO edges and the summing node at the slow corners move the residual as well. The late path then took one finger more (38), which centres the residual between the slow and the fast corners and read 62.0, 50.9, 53.5 and 51.0 dB of HR3 and 62.8, 53.4, 52.5 and 66.4 dB of HR5 at tt, ss_hot, ss_cold and ff_cold in the model (with the finger added to the block data of 37, a design script). The chain on those cells read 62.5, 49.7, 52.1 and 52.8 dB of HR3 and 60.5, 52.8, 52.0 and 72.0 dB of HR5 (`chain` at the four corners, 2026-12-20), and the model's own 5 ps chain run read 49.7 dB at ss_hot as well. The balance capacitors were then cut from 50 to 44 fF, which the model's sensitivity puts at about 51 dB of HR3 at ss_hot and 51 dB of HR5 at ss_cold. At 0.15 GHz it reads 47.2 dB at mid-code, against 34.6 dB before the change, so the error and the balance that cancels it at 0.35 GHz do not move alike with the LO frequency.
 
 ## Drawn core
 
