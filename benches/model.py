@@ -16,7 +16,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
-from benches.switched import measure_blocks  # noqa: E402
+from benches.switched import MID_CODE_WORDS, TIA_LOAD, measure_blocks  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.blocks import BITS, ORDERS, PATHS, TRIMMED, BlockData, BlockDataError  # noqa: E402
 from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
@@ -71,17 +71,7 @@ VLNC lonc 0 dc 0
 VLPL lopl 0 dc {{vdd}}
 VLNL lonl 0 dc 0
 
-* trim words at mid-code
-VTE4 te4 0 dc {{vdd}}
-VTE3 te3 0 dc 0
-VTE2 te2 0 dc 0
-VTE1 te1 0 dc 0
-VTE0 te0 0 dc 0
-VTL4 tl4 0 dc {{vdd}}
-VTL3 tl3 0 dc 0
-VTL2 tl2 0 dc 0
-VTL1 tl1 0 dc 0
-VTL0 tl0 0 dc 0
+{words}
 
 XQ vquad 0 rfp rfn vbp cmo lope lone lopc lonc lopl lonl
 + te4 te3 te2 te1 te0 tl4 tl3 tl2 tl1 tl0 sump sumn cherm_quadrature
@@ -94,13 +84,7 @@ VPP sump tinp dc 0
 VPN sumn tinn dc 0
 IIF tinn tinp dc 0 ac 0
 IIF2 tinn tinp dc 0
-XTIA vdd 0 tinp tinn outp outn vcm ibti cherm_tia
-XRCP outp cmo 0 rppd w=0.5u l=77u b=0
-XRCN outn cmo 0 rppd w=0.5u l=77u b=0
-RLP outp lp 100
-CLP lp 0 1p
-RLN outn ln 100
-CLN ln 0 1p
+{tia}
 .options rshunt=1e9
 """
 
@@ -473,7 +457,8 @@ def main():
     started = time.process_time()
 
     log("model: path admittances, trim slices and TIA from the frozen-LO quadrature")
-    session = Session(write_deck(folder, "paths", PATH_DECK.format(root=ROOT)), folder)
+    session = Session(write_deck(folder, "paths", PATH_DECK.format(root=ROOT, words=MID_CODE_WORDS,
+                                                             tia=TIA_LOAD.format(inp="tinp", inn="tinn"))), folder)
     try:
         levels = operating_levels(session)
         admittance = measure_paths(session, vdd)

@@ -12,9 +12,32 @@ from model.trim import MID_CODE
 PATHS = ("early", "center", "late")
 LETTER = {"early": "e", "center": "c", "late": "l"}
 TRIM_PREFIX = {"early": "vte", "late": "vtl"}
-SAMPLES = 2048
 GATE_STEPS = 25
 SWITCH_PROBE_HZ = 1e6
+
+# trim words at mid-code, for the quadrature decks
+MID_CODE_WORDS = """* trim words at mid-code
+VTE4 te4 0 dc {vdd}
+VTE3 te3 0 dc 0
+VTE2 te2 0 dc 0
+VTE1 te1 0 dc 0
+VTE0 te0 0 dc 0
+VTL4 tl4 0 dc {vdd}
+VTL3 tl3 0 dc 0
+VTL2 tl2 0 dc 0
+VTL1 tl1 0 dc 0
+VTL0 tl0 0 dc 0
+"""
+
+# TIA with its quad-input reference and the ADC-like load, for the quadrature decks
+TIA_LOAD = """XTIA vdd 0 {inp} {inn} outp outn vcm ibti cherm_tia
+XRCP outp cmo 0 rppd w=0.5u l=77u b=0
+XRCN outn cmo 0 rppd w=0.5u l=77u b=0
+RLP outp lp 100
+CLP lp 0 1p
+RLN outn ln 100
+CLN ln 0 1p
+"""
 
 # quadrature with every quad input brought out, so each path can be read at its quad
 OPEN_DECK = """
@@ -38,17 +61,7 @@ VLNC lonc 0 dc 0
 VLPL lopl 0 dc 0
 VLNL lonl 0 dc 0
 
-* trim words at mid-code
-VTE4 te4 0 dc {{vdd}}
-VTE3 te3 0 dc 0
-VTE2 te2 0 dc 0
-VTE1 te1 0 dc 0
-VTE0 te0 0 dc 0
-VTL4 tl4 0 dc {{vdd}}
-VTL3 tl3 0 dc 0
-VTL2 tl2 0 dc 0
-VTL1 tl1 0 dc 0
-VTL0 tl0 0 dc 0
+{words}
 
 XQ vquad 0 rfp rfn vbp cmo lope lone lopc lonc lopl lonl
 + te4 te3 te2 te1 te0 tl4 tl3 tl2 tl1 tl0 sump sumn
@@ -59,13 +72,7 @@ XQ vquad 0 rfp rfn vbp cmo lope lone lopc lonc lopl lonl
 
 * TIA with its quad-input reference and the ADC-like load, driven by a current at its inputs
 ISUM sumn sump dc 0 ac 0
-XTIA vdd 0 sump sumn outp outn vcm ibti cherm_tia
-XRCP outp cmo 0 rppd w=0.5u l=77u b=0
-XRCN outn cmo 0 rppd w=0.5u l=77u b=0
-RLP outp lp 100
-CLP lp 0 1p
-RLN outn ln 100
-CLN ln 0 1p
+{tia}
 .options rshunt=1e9
 """
 
@@ -102,7 +109,8 @@ class OpenQuadrature:
             for side in ("p", "n"):
                 probes += [f"VQ{letter}_{side} q{letter}_{side} sh{letter}_{side} dc 0 ac 0",
                            f"CQ{letter}_{side} sh{letter}_{side} 0 1u"]
-        body = OPEN_DECK.format(cell=open_quadrature(self.folder), probes="\n".join(probes))
+        body = OPEN_DECK.format(cell=open_quadrature(self.folder), probes="\n".join(probes), words=MID_CODE_WORDS,
+                                tia=TIA_LOAD.format(inp="sump", inn="sumn"))
         self.session = Session(write_deck(self.folder, "open_quadrature", body), self.folder)
         if temp is not None:
             self.session.run(f"option temp={temp}")

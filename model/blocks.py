@@ -111,14 +111,7 @@ class BlockData:
 
     @classmethod
     def load(cls, path):
-        path = FilePath(path)
-        if not path.is_file():
-            raise BlockDataError(f"{path}: block data file is missing")
-        try:
-            record = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise BlockDataError(f"{path}: not JSON ({error})") from None
-        return cls.from_dict(record, str(path))
+        return cls.from_dict(read_record(path, "block data"), str(path))
 
     def to_dict(self):
         pair = lambda value: [value.real, value.imag]  # noqa: E731
@@ -157,6 +150,17 @@ class BlockData:
         """|C1 Z_T| from the RF pins to the TIA output at the wanted tone, in dB."""
         gain = quadrature_conversion(self.paths(quadrature), 1) * self.transimpedance_at(if_hz)
         return 20 * np.log10(abs(gain))
+
+
+def read_record(path, kind):
+    """A JSON record of block data, or a BlockDataError that names the file."""
+    path = FilePath(path)
+    if not path.is_file():
+        raise BlockDataError(f"{path}: {kind} file is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BlockDataError(f"{path}: not JSON ({error})") from None
 
 
 def code_bits(code):

@@ -1,13 +1,11 @@
 """Block data of the switched quadrature model, as the model bench measures it at one corner."""
 
-import json
 import math
 from dataclasses import dataclass
-from pathlib import Path as FilePath
 
 import numpy as np
 
-from .blocks import BlockDataError
+from .blocks import BlockDataError, _field, read_record
 from .harmonic_transfer import Response, ResponseError, SummingNode, SwitchedPath, conversion, residual
 from .trim import MID_CODE
 
@@ -47,12 +45,6 @@ def _samples(record, where, length=None):
     if length is not None and len(values) != length:
         raise BlockDataError(f"{where}: {len(values)} samples, expected {length}")
     return values
-
-
-def _field(record, key, where):
-    if not isinstance(record, dict) or key not in record:
-        raise BlockDataError(f"{where}: '{key}' is missing")
-    return record[key]
 
 
 @dataclass
@@ -115,14 +107,7 @@ class SwitchedBlocks:
 
     @classmethod
     def load(cls, path):
-        path = FilePath(path)
-        if not path.is_file():
-            raise BlockDataError(f"{path}: switched block data file is missing")
-        try:
-            record = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise BlockDataError(f"{path}: not JSON ({error})") from None
-        return cls.from_dict(record, str(path))
+        return cls.from_dict(read_record(path, "switched block data"), str(path))
 
     def to_dict(self):
         points = lambda table: [[f, [v.real, v.imag]] for f, v in sorted(table.items())]  # noqa: E731
