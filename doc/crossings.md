@@ -73,6 +73,8 @@ Every crossing needs the full 5 clocks, from the start states 1101 and 1001. The
 
 The pull-up of the counter's stage 1 was later widened from 8 to 10 um for the divider path at ss_hot and ss_cold (266.1 ps there, against 270.5 ps before). `lo_timing` and `lo_recovery` were run again at these seven crossings and at the three passive ones on the new cell (`signoff sim crossings/cherm_crossings.toml`, 2026-12-20). Recovery and sequence are unchanged, the divider paths in the table moved by at most 0.5 ps and the phase skew by at most 0.012 ps (1.348 ps at sf_1v08_cold), and the longest divider path of all ten crossings is 266.2 ps at ss_cold_bcs.
 
+The LO generator was then changed to remove the phase skew of the slow corners (Design failures, LO generator): each retiming flip-flop's evaluate node is bled so that its output no longer follows the data arrival, the counter has its own clock inverter, and the outer buffers are a 12/17 copy of the center chain. `lo_timing` on that cell (`signoff sim`, 2026-12-20) read a phase skew of 0.19, 0.17 and 0.15 ps at sf_1v08_hot, sf_1v08_cold and fs_1v08_cold, divider paths of 245.2, 238.2 and 254.1 ps and no failed check, and 0.12, 0.71, 1.23 and 0.11 ps at tt, ss_hot, ss_cold and ff_cold. The other crossings were not run on it.
+
 ### TIA
 
 | corner | differential PM (deg) | common-mode PM (deg) | IF response at bin 2 (dB) | loop gain at 27.3 MHz (dB) | OTA GBW (MHz) | IF corner (MHz) | rows |
