@@ -10,8 +10,8 @@ netlists, benches and notes and ran the chain. DR23 and DR24 were found by the c
 DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extracted core, and
 DR28 and DR29 by the model bench and the trim register. DR30 to DR35 come from the review of
 the finished specification, which read its cells, benches, model and documents, ran the chain at
-the bottom of the LO range and tried the README's first command in a fresh clone. DR36 to DR40
-come from the switched model of the summing node and the design change that it led to.
+the bottom of the LO range and tried the README's first command in a fresh clone. DR36 to DR41
+come from the switched model of the summing node and the design changes that it led to.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,15 @@ come from the switched model of the summing node and the design change that it l
      - minor
      - The session passes that warning where gmin or source stepping completes in the same output.
      - The model bench at ss_hot.
+   * - DR41
+     - With the residual cancelled at tt, the slow corners read HR3 near 45 dB at mid-code in the
+       model, because the LO's center lines switched about 3 ps ahead of the outer lines there:
+       the retiming outputs followed the data arrival, the clock edges moved with the counter
+       state, and the buffers were matched at tt only.
+     - major
+     - The retiming flip-flops bleed their evaluate node, the counter has its own clock inverter,
+       and the outer buffers are a 12/17 copy of the center chain with loaded dummies and padding
+       on the center lines. The late path's one extra finger then centres the residual between
+       the slow and the fast corners.
+     - ``chain`` at every corner (HR3 and HR5 at mid-code), ``lo_timing`` outside CI, and the
+       ``lo_skew`` row of ``signoff/pending`` for the 1.23 ps left at ss_cold.

@@ -68,42 +68,46 @@ In the same run the bench simulates the chain for 32 LO cycles at mid-code with 
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 589d3b6 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. Both configurations ended SIGNOFF PASS: `signoff/cherm.toml` with 28 of 28 spec items and its three planted faults caught, and `signoff/cherm_core.toml` with DRC, LVS, extraction, 2 of 2 spec items and its layout fault caught. pytest passed 118 cases, and `make test` took 2614 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which CI prints after the verdicts: the simulation time of a CI run on two cores, the budgets of the plan that are missed, a finding of the crossed corners, the unmet stretch row and the wire estimates. The commits after 589d3b6 change only documents, plots and the text of `signoff/pending`. A second clean-clone run on commit 8fdfe93, which holds all of them but this record, read every row and sample with the same figures, ended SIGNOFF PASS on both configurations and printed the pending list as it stood then, in 2461 s of wall time. The commit that records it adds only this paragraph's figures and that run's total to the `chain_cpu` row.
+The figures below come from the CI run on a clean clone of commit dff5f68 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught. `signoff/cherm_core.toml` passed DRC, LVS, extraction and its 2 spec items but ended SIGNOFF FAIL, because its planted layout fault no longer applied to the layout script, whose finger split this version changed, and `.ci/run` exited with 2. The patch was moved onto the new split in commit 2d8919e, and `make extract` and `signoff run signoff/cherm_core.toml` were then run again on a clean clone of that commit with an empty HOME: SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught (2026-12-20, ending 04:01 UTC). The whole `.ci/run` was not repeated on commit 2d8919e for lack of time, so no run of it is green on this version. pytest passed 126 cases, and `make test` took about 88 minutes of wall time on eight cores that up to five other simulations shared. What is still open is listed in `signoff/pending`, which CI prints after the verdicts. The commits after dff5f68 change only the planted layout fault's patch, documents, plots and the text of `signoff/pending`, which then gained the rows `lo_range_hold` and `irr_post_samples` and the crossed-corner figures of this design, so the list that this run printed lacks them.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.35 (+2.35) | 22.70 (+1.30) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.34 (+2.34) | 22.70 (+1.30) |
-| function_tt, function, IRR (dB) | 30 or more | extracted core | 93.7 (+63.7) | 71.3 (+41.3) | 71.2 (+41.2) | 92.8 (+62.8) |
-| power (mW) | 30 or less | extracted core | 15.3 (+14.7) | | | |
-| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 9.15 (+3.85) | 11.28 (+1.72) | 9.89 (+3.11) | 8.10 (+4.90) |
-| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 65.0 (+10.0) | 70.0 (+15.0) | 60.6 (+5.6) | 63.9 (+8.9) |
+| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.51 (+1.51) | 20.38 (+2.38) | 22.75 (+1.25) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.51 (+1.51) | 20.38 (+2.38) | 22.75 (+1.25) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 91.4 (+61.4) | 82.9 (+52.9) | 80.6 (+50.6) | 78.9 (+48.9) |
+| power (mW) | 30 or less | extracted core | 15.7 (+14.3) | | | |
+| nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 9.19 (+3.81) | 11.36 (+1.64) | 9.97 (+3.03) | 8.12 (+4.88) |
+| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 64.8 (+9.8) | 69.8 (+14.8) | 60.5 (+5.5) | 63.7 (+8.7) |
 | cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.2 (+17.2) | 74.9 (+19.9) | 68.5 (+13.5) | 71.1 (+16.1) |
-| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.38 (+0.62) | 1.43 (+0.57) | 1.54 (+0.46) | 1.21 (+0.79) |
+| startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.39 (+0.61) | 1.45 (+0.55) | 1.56 (+0.44) | 1.22 (+0.78) |
 | startup_tia_cm, TIA output common mode after both ramps (mV) | 50 or less | TIA and bias schematics, extracted core as load | 1.72 (+48.28) | 15.60 (+34.40) | 7.47 (+42.53) | 0.87 (+49.13) |
-| model_cg, model against transistors (dB) | 0.7 or less | model, extracted core | 0.26 (+0.44) | 0.48 (+0.22) | 0.23 (+0.47) | 0.23 (+0.47) |
-| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.30 (+7.30) | -1.47 (+3.53) | +2.48 (+7.48) | +3.94 (+8.94) |
+| model_cg, switched model against transistors (dB) | 0.7 or less | model, extracted core | 0.004 (+0.696) | 0.008 (+0.692) | 0.010 (+0.690) | 0.005 (+0.695) |
+| residual_agreement, model against transistors, third residual (dB below the wanted tone) | 60 or more | model, extracted core | 65.42 (+5.42) | 67.83 (+7.83) | 68.74 (+8.74) | 62.85 (+2.85) |
+| step_table_length, step_table_angle (%, deg) | 5 and 3 or less | model | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
+| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.24 (+7.24) | -1.53 (+3.47) | +2.43 (+7.43) | +3.88 (+8.88) |
 | lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
 | lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
-| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.038 (+0.062) | -0.025 (+0.075) | -0.059 (+0.041) | +0.004 (+0.104) |
-| settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 86.0 (+11.0) | 79.0 (+4.0) | 83.6 (+8.6) | 84.7 (+9.7) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.51 (+1.51) | 19.48 (+1.48) | 20.35 (+2.35) | 22.70 (+1.30) |
+| if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.035 (+0.065) | -0.021 (+0.079) | -0.055 (+0.045) | +0.005 (+0.105) |
+| settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 82.3 (+7.3) | 75.4 (+0.4) | 82.3 (+7.3) | 84.0 (+9.0) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.56 (+1.56) | 19.52 (+1.52) | 20.38 (+2.38) | 22.75 (+1.25) |
+
+The nominal chain at mid-code, without mismatch, now reads HR3 of 63.8, 51.1, 53.5 and 52.6 dB and HR5 of 58.1, 51.4, 50.9 and 66.7 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before this design, so the rejection at mid-code comes from the design. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.85 dB and its fifth within 66.93 dB at every corner. The model's fifth-residual figure and the step table's figures have no row beyond those above. The step table is the model bench's own output at the same commit, so its comparison reads zero here. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
-| hr3_pre, HR3 at mid-code (dB) | 30 or more | 33.00 (sample 3) | 33.00 to 33.84 | 3.00 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 41.67 (sample 9) | 41.67 to 46.27 | 11.67 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 52.37 (sample 7) | 52.37 to 59.25 | 7.37 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 39.61 (sample 3) | 39.61 to 45.69 | 9.61 |
-| irr_post, IRR after trim (dB) | 30 or more | 41.01 (sample 3) | 41.01 to 57.56 | 11.01 |
+| hr3_pre, HR3 at mid-code (dB) | 30 or more | 48.78 (sample 1) | 48.78 to 59.77 | 18.78 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 48.11 (sample 2) | 48.11 to 55.84 | 18.11 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 55.89 (sample 1) | 55.89 to 66.02 | 10.89 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 46.12 (sample 3) | 46.12 to 57.43 | 16.12 |
+| irr_post, IRR after trim (dB) | 30 or more | 39.99 (sample 6) | 39.99 to 57.89 | 9.99 |
 
-The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area. A 44-finger group therefore carries the 1.5% length error of a single 0.13 um finger, on the schematic and on the merged extraction alike, and these ten samples are pessimistic for the large groups.
+The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area. A 51-finger group therefore carries the 1.5% length error of a single 0.13 um finger, on the schematic and on the merged extraction alike, and these ten samples are pessimistic for the large groups.
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 23 and 25 on the early paths and between 8 and 11 on the late paths, seven steps either side of mid-code (16), because the nominal chain reads HR3 of 34.1 dB at mid-code. The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation (3.29 at tt), and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 14 and 17 on the early paths and between 15 and 17 on the late paths, within two steps of mid-code (16). The aims of this version for the ten samples, HR3 of 40 dB or more at mid-code, 55 dB or more after trim and HR5 of 45 dB or more after trim, are met, and IRR after trim misses its 50 dB aim (`irr_post_samples`). The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation, and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
-The model's stretch row for HR3 after trim over 200 draws reads 52.87 dB at tt, against 55 dB, with a median of 60.02 dB, 54.68 dB with exact slices, HR5 and IRR after trim of 44.72 and 40.15 dB at worst, and no clipped code. Its finger sigma from the kit is 3.47%. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
+The model's stretch row for HR3 after trim over 200 draws reads 52.04 dB at tt, against 55 dB, with the finger sigma scaled from the kit's 3.47% to 4.66%, so that the model's codes spread by 0.60 steps as the transistor samples' codes did (0.68 steps in the CI run of commit 589d3b6). Its median is 59.54 dB, and 55.74 dB with exact slices, so each slice's own error is what holds it under 55 dB. HR5 and IRR after trim read 52.15 and 36.71 dB at worst, and no code clipped. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
 
 | planted fault | file | caught by |
 |---|---|---|
@@ -112,30 +116,28 @@ The model's stretch row for HR3 after trim over 200 draws reads 52.87 dB at tt, 
 | trim register shifting LSB first | `tests/faults/trim_lsb_first.patch` | logic_bench |
 | finger counts of two trim slices swapped in the layout script | `tests/faults/swapped_trim_fingers.patch` | LVS of the drawn core |
 
-The drawn core is DRC clean and matches LVS, with 1.9 pF of wiring in 11,529 um2. The nominal chain at mid-code reads HR3 of 34.1, 34.3, 34.1 and 33.7 dB at tt, ss_hot, ss_cold and ff_cold, and HR5 of 44.0, 49.2, 48.6 and 42.1 dB, on the extracted core with the coupling network's wire loads.
+The drawn core is DRC clean and matches LVS, with 1.96 pF of wiring in an array 153.5 um wide, one column wider on the early and the late run than before (51 and 38 fixed fingers).
 
 ### Simulation time
 
-`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. In the same run:
+`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit dff5f68 stopped before that step, and `benches/cpu_total.py` was run on its folders afterwards:
 
 | bench | runs | CPU-s | longest run (CPU-s) | time points |
 |---|---|---|---|---|
-| trim, two chain runs a sample | 10 | 11,112 | 1152 | 484,222 |
-| chain | 4 | 2309 | 690 | 95,046 |
-| model, with a 32-cycle chain run | 4 | 1693 | 496 | |
-| lo_recovery | 4 | 1267 | 406 | |
-| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1064 | 308 | 52,333 |
-| noise | 4 | 390 | 126 | |
-| startup | 4 | 182 | 49 | |
-| flow | 1 | 110 | 110 | |
-| tia_loop, with the fault's reruns | 8 | 25 | 4 | |
-| tia_ac, with the fault's reruns | 8 | 13 | 2 | |
-| logic, with the fault's rerun | 2 | 1 | 1 | |
-| total | | 18,166 | | |
+| trim, two chain runs a sample | 10 | 15,627 | 1616 | 461,444 |
+| model, with a 32-cycle chain run at 5 ps | 4 | 3746 | 958 | |
+| chain | 4 | 3393 | 1075 | 96,956 |
+| lo_recovery | 4 | 1510 | 443 | |
+| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1436 | 439 | 53,442 |
+| noise | 4 | 597 | 168 | |
+| startup | 4 | 321 | 84 | |
+| flow | 1 | 140 | 140 | |
+| tia_loop, with the fault's reruns | 8 | 38 | 6 | |
+| tia_ac, with the fault's reruns | 8 | 16 | 3 | |
+| logic, with the fault's rerun | 2 | 2 | 1 | |
+| total | | 26,825 | | |
 
-The second run on commit 8fdfe93 added up to 16,984 CPU-seconds (trim 10,352, chain 2148, model 1627, lo_recovery 1141, core 1054), so the same work reads about 7% apart from run to run on this machine.
-
-The run holds 32 chain-length transients: 24 of 64 LO cycles (two for each of the ten trim samples and one for each corner of the chain) and 8 of 32 cycles (the model's agreement run and the core bench at each corner). A chain run of 64 cycles takes 510 to 690 CPU-seconds and 20,800 to 28,700 time points over the corners, with 4.0 to 4.1 Newton iterations a point. The total is over the 11,000 CPU-seconds that two cores finish in about 95 minutes, and the trim alone takes 11,112, so a two-core machine would need about two and a half hours against CI's 120 minutes. This stays open as `chain_cpu` in `signoff/pending`, with the three attempts that the Design failures record. The longest bench is the trim, at 1055 to 1152 CPU-seconds a sample (1017 to 1067 in the second run). `signoff/cherm.toml` took 2264 s of wall time for its spec group and `signoff/cherm_core.toml` about 6 minutes.
+Up to five other simulations (the `lo_range` bench, two crossed-corner chains and the model records) shared the machine during that run, and the same work reads about 40% more CPU time under that load: a trim sample took 1482 to 1616 CPU-seconds there against 1017 to 1152 in the CI runs of the previous version, with fewer time points. The model bench now takes about 950 CPU-seconds a corner, against about 420, because it reads the switched block data and runs its agreement chain at 5 ps. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1616 CPU-seconds a sample.
 
 ## Design records
 
@@ -160,9 +162,9 @@ The trim was also held over temperature on the extracted core of commit 3366d22 
 
 On the schematic core of commit f537807 the same bench read 59.2, 59.8 and 57.7 dB of HR3 at -20, 27 and 85 C, with codes early 20 and late 13.
 
-The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm on the same cells. The TIA's output sources were made smaller afterwards, and the chain was not run with two tones again. The model records (`make records` on commit 91deedf, 2026-12-20, with the coupling network's wire loads) put the conversion gain within 0.06 dB from 0.15 to 0.35 GHz at each corner. Over temperature at tt, with the model's 27 C codes held, the model's HR3 reads 61.5, 61.8 and 61.6 dB at -20, 27 and 85 C. The model's mid-code HR3 is 49.2 dB there, not the transistors' 34.1 dB, because its frozen-LO block data misses the paths' interaction through the summing node, so its trim records show how the residual moves, not the codes of the transistors.
+The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO + 21.9 and + 32.8 MHz (`two_tone` at tt, 2026-12-20, on the cells of commit cc05353, 557 CPU-s). The third-order product on bin 2 sits 67.0 dB under the tones on I and 67.3 dB on Q, so IIP3 is +0.41 and +0.54 dBm, 1.4 dB under the model's +1.81 dBm on the same cells. The TIA's output sources were made smaller afterwards, and the chain was not run with two tones again. The switched model's records at tt (`signoff sim signoff/cherm.toml records` on commit dff5f68, 2026-12-20, stopped before its last point at 85 C) put the conversion gain within 0.14 dB from 0.15 to 0.35 GHz, and HR3 at mid-code at 60.9, 57.6, 53.7, 49.5 and 45.4 dB at 0.35, 0.30, 0.25, 0.20 and 0.15 GHz. The model keeps mid-code at 0.35 GHz and reads 61.1 and 60.9 dB at -20 and 27 C with it. The earlier records of the frozen-LO model (commit 91deedf) read 49.2 dB at mid-code where the transistors read 34.1 dB, which is what the switched model replaced.
 
-The whole chain was run over the LO range on transistors once (`make lo_range` on commit 91deedf, 2026-12-20, tt and ss_hot, extracted core, no mismatch, six chain runs a corner with three at a time, about 50 minutes of wall time). At mid-code HR3 reads 34.1 to 36.1 dB from 0.15 to 0.35 GHz, HR7 16.87 to 17.67 dB and HR9 18.87 to 20.24 dB. The codes solved at 0.35 GHz (early 23 and late 9 at tt, 24 and 10 at ss_hot) hold HR3 of 56.8 and 58.9 dB there, 63.1 and 56.7 dB at 0.25 GHz and 49.3 and 47.5 dB at 0.15 GHz, so one set of codes does not cover the LO range and the datasheet asks for a trim per LO band. The datasheet's LO range section tables every point.
+The whole chain was run over the LO range on transistors (`lo_range` at tt on commit dff5f68, 2026-12-20, 6462 CPU-s, three chain runs at a time). The trim at 0.35 GHz keeps mid-code, and HR3 reads 63.7, 54.1 and 46.1 dB at 0.35, 0.25 and 0.15 GHz, HR5 57.7, 60.0 and 59.2 dB, HR7 16.93 to 17.19 dB and HR9 18.98 to 19.45 dB. The switched model's curve lies within 0.7 dB of the chain's HR3 at 0.15 and 0.25 GHz and 2.8 dB under it at 0.35 GHz, where both are over 60 dB (the datasheet's LO-range plot). One set of codes therefore does not hold 50 dB over the LO range (`lo_range_hold` in `signoff/pending`), and the datasheet asks for a trim per LO band. ss_hot was not run on this design.
 
 A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
 
@@ -193,7 +195,7 @@ make logic
 make flow
 ```
 
-`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner, and `make bench BENCH=two_tone` the in-band two-tone test of the whole chain. `make records` writes the model's records over the LO range and temperature to `build/records/`, `make lo_range` runs the whole chain over the LO range at tt and ss_hot into `build/lo_range/` (six cores for about an hour), and `make plots PLOTFLAGS='--label "..."'` redraws the datasheet's plots from the runs under `build/` (name the run in the label). The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
+`make bench BENCH=tia_loop CORNER=ss_cold` runs any one bench at one corner, and `make bench BENCH=two_tone` the in-band two-tone test of the whole chain. `make records` writes the switched model's records over the LO range and temperature to `build/records/`, `make steps STEPS_LABEL="..."` runs the model bench at the four corners and writes the trim step table (`model/trim_steps.json`) and its copy in the datasheet from that run, which the label names, `make lo_range` runs the whole chain over the LO range at tt and ss_hot into `build/lo_range/` (six cores for about an hour), and `make plots PLOTFLAGS='--label "..."'` redraws the datasheet's plots from the runs under `build/` (name the run in the label). The extracted core renumbers its devices, so `gm_path` and `gm_match`, which probe devices by name, need `SIMFLAGS=--schematic`. `make crossings` runs the shortest bench of every block at the crossed corners of `crossings/cherm_crossings.toml`, outside CI, and the results are kept in the Crossed corners document under `doc/`. CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
 ## Testbenches
 
@@ -201,7 +203,7 @@ make flow
 |---|---|---|
 | `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q, the floor at IF bins 1 and 4, CPU time, time points, Newton iterations per point |
 | `floor` | deck and post script | the chain with the harmonic tones removed: output at bins 3 and 5 below the wanted tone, CG, design use only |
-| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the model's codes, HR3, HR5 and IRR after trim, clip flag, chain runs used, CPU time and time points |
+| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the codes solved with the step table at the corner, HR3, HR5 and IRR after trim, clip flag, chain runs used, CPU time and time points |
 | `trim_hold` | command | nominal chain trimmed at the corner's temperature, then held at -20 and 85 C, design use only |
 | `noise` | command | DSB NF estimate at 1 MHz IF with each contribution and the OTA's noise gain |
 | `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz, with a real quadrature as the load |
@@ -211,9 +213,9 @@ make flow
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
 | `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only, on the schematic core |
 | `gm_match` | deck | finger current and trim slice errors in fingers over mismatch samples, design use only, on the schematic core |
-| `model` | command | block data of the model, the model's and a 32-cycle chain run's conversion gain and their difference, HR3 after trim over 200 mismatch draws, IIP3 |
+| `model` | command | block data of the switched model, its conversion gain and complex third and fifth residuals against a 32-cycle chain run at 5 ps, its step vectors against the step table, HR3 after trim over 200 mismatch draws at the kit's and at the matched finger sigma, IIP3 |
 | `two_tone` | deck and post script | IM3 and IIP3 of the whole chain with two 10 mV tones at fLO + 21.9 and 32.8 MHz, design use only |
-| `records` | command | the model over the LO range and temperature, design use only, through `make records` |
+| `records` | command | the switched model over the LO range and temperature, with the codes of 0.35 GHz and 27 C held, design use only, through `make records` |
 | `lo_range` | command | the whole chain at fLO 0.15, 0.25 and 0.35 GHz with tones at the third, fifth, seventh and ninth harmonics, at mid-code and with the codes solved at 0.35 GHz, design use only, through `make lo_range` |
 | `logic` | command, no corners | failed checks of the trim register's self-checking testbench, unknown outputs after reset |
 | `flow` | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, routing and antenna violations |
@@ -228,10 +230,12 @@ make flow
 | settle_floor | output of the chain at IF bins 1 and 4, which no tone reaches, below the wanted tone | 75 dB or more | a floor 20 dB under a 55 dB reading moves it by at most 0.9 dB, so a slow node that comes back shows here. With the quad inputs' DC path removed the chain reads 47.1 dB there and the `floor` deck 51.3 dB at bins 3 and 5 (tt, 2026-12-20), so the chain's own bins catch what the separate run caught |
 | startup_tia_cm | worst output common-mode error of the I and Q TIAs against VCM after the 100 ns and the 10 us supply ramps | 50 mV or less | the finger current that the start-up row times is AC-coupled from the TIAs, so a TIA latched at a rail passes that row. A latched TIA sits 270 mV or more from VCM, and a working one settled within 16 mV at the four corners and 33 mV at the crossed corners (`startup`, 2026-12-20) |
 | hr5_post, irr_post | HR5 and IRR with the trim codes applied, every sample | 30 dB or more | the trim must cost no other figure |
+| residual_agreement | magnitude of the difference between the switched model's and its own 32-cycle chain run's complex third-harmonic residual, below the wanted tone, worse of I and Q | 60 dB or more | half a trim step (0.98e-3): a model that predicts the circuit to that level leaves the trim one step to take. The fifth residual's difference is printed beside it |
+| step_table_length, step_table_angle | the trim step table against the model's steps from fresh block data, early and late | 5% and 3 degrees or less | the trim solves with the table and adds no chain run of its own, so the table must stay the model's |
 
-The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 20 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output. The window from 20 ns reads CG, HR3 and HR5 within 0.001, 0.011 and 0.026 dB of the window from 40 ns on the same run (tt, 2026-12-20), and the chain's own IF bins 1 and 4, which no tone reaches, guard the settling at every corner (`settle_floor`). The core bench and the model's agreement run read the wanted tone alone over 32 LO cycles, where it sits on bin 1.
+The chain drives CLK at 2.8 GHz through 50 ohm with 40 ps edges and the RF input through 50 ohm per side. The wanted tone sits on IF bin 2 of fLO/64 (fLO + 10.9 MHz), the third-harmonic tone on bin 3 (3 fLO + 16.4 MHz) and the fifth on bin 5 (5 fLO + 27.3 MHz). After 20 ns of settling one window of 64 LO cycles is analysed, and every gain is taken from the RF pins to the differential output. The window from 20 ns reads CG, HR3 and HR5 within 0.001, 0.011 and 0.026 dB of the window from 40 ns on the same run (tt, 2026-12-20), and the chain's own IF bins 1 and 4, which no tone reaches, guard the settling at every corner (`settle_floor`). The core bench reads the wanted tone alone over 32 LO cycles, where it sits on bin 1. The model's agreement run reads the wanted, third- and fifth-harmonic tones on bins 2, 3 and 5 of fLO/32 with a 5 ps step, because the chain's 10 ps step leaves about 5e-4 of error in the third residual (Design failures, Model).
 
-The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run of the loaded TIA in a short session of its own, and solves the two real code steps of each quadrature. It applies the codes with `alter` in the same ngspice session as the mid-code run, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
+The trim bench runs the chain at mid-code, refers the third-harmonic residual to the cube of the wanted tone's unit phasor (so the LO delay and the window start cancel), corrects the TIA's IF phase between the bins from an `.ac` run of the loaded TIA in a short session of its own, and solves the two real code steps of each quadrature with the steps of the table `model/trim_steps.json` at its corner. It applies the codes with `alter` in the same ngspice session as the mid-code run, so the mismatch sample is unchanged, and refines once by a secant step only where HR3 is still under 50 dB.
 
 ## Trim register
 

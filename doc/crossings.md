@@ -125,6 +125,13 @@ The product g_u·R_F sets the gain, and the bias is meant to make it track the r
 | ss_hot_bcs | extracted | 17.66 | 17.65 | 18 to 24 | missed | 69.0 | 587 |
 | ff_cold_wcs | schematic | 23.83 | 23.83 | 18 to 24 | met | 80.2 | 526 |
 | ff_cold_wcs | extracted | 23.73 | 23.73 | 18 to 24 | met | 89.6 | 817 |
+| ss_hot_bcs | extracted, commit af00769 | 17.53 | 17.53 | 18 to 24 | missed | 70.2 | 496 |
+| ss_cold_bcs | extracted, commit af00769 | 19.45 | 19.45 | 18 to 24 | met | 71.1 | 502 |
+| ff_1v08_hot | extracted, commit af00769 | 19.91 | 19.91 | 18 to 24 | met | 104.5 | 526 |
+| ss_hot_bcs | extracted, commit dff5f68 | 17.58 | 17.58 | 18 to 24 | missed | 80.7 | 727 |
+| ff_cold_wcs | extracted, commit dff5f68 | 23.60 | 23.60 | 18 to 24 | met | 77.3 | 1107 |
+
+The last five rows were run later (`signoff sim crossings/cherm_crossings.toml chain`, 2026-12-20): three on the cells of commit af00769, and two on those of commit dff5f68, whose outer paths carry 51 and 38 fingers, whose center quad inputs carry the balance capacitors and whose LO has no skew. On dff5f68 the chain reads HR3 of 47.7 and 54.6 dB and HR5 of 52.6 and 58.1 dB at mid-code at ss_hot_bcs and ff_cold_wcs. Its output at IF bins 1 and 4 reads 72.5 dB below the wanted tone on Q at ss_hot_bcs against the 75 dB of `settle_floor` (74.5 dB on af00769), and 80.3 dB at ff_cold_wcs. Eight candidates for the gain are recorded in the design failures (Transconductors and quads), and none was taken.
 
 ## Open cases and proposed fixes
 

@@ -57,41 +57,42 @@ The trim register (`rtl/cherm_trim.sv`) drives the 20 trim pins and RST from a s
 
 ## Electrical characteristics
 
-The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 589d3b6 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
+The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit dff5f68 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.48 | 21.51 | 22.70 | dB | extracted core |
-| model against transistor conversion gain | 32-cycle chain run, I and Q | 0.23 | 0.26 | 0.48 | dB | model |
-| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 33.7 | 34.1 | 34.3 | dB | extracted core |
-| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 42.1 | 44.0 | 49.2 | dB | extracted core |
-| HR7, no mismatch | tone at 7 fLO + 8 bins, fLO 0.15 to 0.35 GHz, tt and ss_hot, mid-code and trimmed | 16.87 | 17.11 | 17.67 | dB | extracted core, `lo_range` |
-| HR9, no mismatch | tone at 9 fLO + 10 bins, the same runs | 18.87 | 19.34 | 20.24 | dB | extracted core, `lo_range` |
-| HR3, mid-code | ten mismatch samples at tt | 33.00 | | 33.84 | dB | extracted core |
-| HR5, mid-code | ten mismatch samples at tt | 41.67 | | 46.27 | dB | extracted core |
-| HR3 after trim | ten mismatch samples at tt, codes from the model's solver | 52.37 | | 59.25 | dB | extracted core |
-| HR5 after trim | ten mismatch samples at tt | 39.61 | | 45.69 | dB | extracted core |
-| image rejection after trim | ten mismatch samples at tt | 41.01 | | 57.56 | dB | extracted core |
-| image rejection, no mismatch | wanted tone | 71.2 | 93.7 | | dB | extracted core |
-| HR3 after trim over 200 mismatch draws | tt, worst and median | 52.87 | 60.02 | | dB | model |
-| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.47 | +2.30 | +3.94 | dBm | model |
-| in-band IIP3, check | the same tones at -33 dBm each, tt | | +0.41 on I, +0.54 on Q | | dBm | extracted core |
-| DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 8.10 | 9.15 | 11.28 | dB | extracted core |
-| supply power | fLO 0.35 GHz, whole mixer | 9.17 | 15.30 | 19.73 | mW | extracted core |
-| TIA differential loop phase margin | loaded by a quadrature and the output RC | 60.6 | 65.0 | 70.0 | deg | TIA schematic |
+| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.51 | 21.56 | 22.75 | dB | extracted core |
+| switched model against transistor conversion gain | 32-cycle chain run at 5 ps, I and Q | 0.004 | 0.004 | 0.010 | dB | model |
+| switched model against transistor third residual | the same run, difference below the wanted tone | 62.85 | 65.42 | 68.74 | dB | model |
+| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 51.1 | 63.8 | 63.8 | dB | extracted core |
+| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 50.9 | 58.1 | 66.7 | dB | extracted core |
+| HR7, no mismatch | tone at 7 fLO + 8 bins, fLO 0.15 to 0.35 GHz, tt | 16.93 | 17.19 | 17.19 | dB | extracted core, `lo_range` on commit dff5f68 |
+| HR9, no mismatch | tone at 9 fLO + 10 bins, the same runs | 18.98 | 19.45 | 19.45 | dB | extracted core, `lo_range` on commit dff5f68 |
+| HR3, mid-code | ten mismatch samples at tt | 48.78 | | 59.77 | dB | extracted core |
+| HR5, mid-code | ten mismatch samples at tt | 48.11 | | 55.84 | dB | extracted core |
+| HR3 after trim | ten mismatch samples at tt, codes from the step table | 55.89 | | 66.02 | dB | extracted core |
+| HR5 after trim | ten mismatch samples at tt | 46.12 | | 57.43 | dB | extracted core |
+| image rejection after trim | ten mismatch samples at tt | 39.99 | | 57.89 | dB | extracted core |
+| image rejection, no mismatch | wanted tone | 78.9 | 91.4 | | dB | extracted core |
+| HR3 after trim over 200 mismatch draws | tt, worst and median, finger sigma 4.66% | 52.04 | 59.54 | | dB | model |
+| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.53 | +2.24 | +3.88 | dBm | model |
+| in-band IIP3, check | the same tones at -33 dBm each, tt | | +0.41 on I, +0.54 on Q | | dBm | extracted core, commit cc05353 |
+| DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 8.12 | 9.19 | 11.36 | dB | extracted core |
+| supply power | fLO 0.35 GHz, whole mixer | 9.38 | 15.67 | 20.36 | mW | extracted core |
+| TIA differential loop phase margin | loaded by a quadrature and the output RC | 60.5 | 64.8 | 69.8 | deg | TIA schematic |
 | TIA common-mode loop phase margin | same | 68.5 | 72.2 | 74.9 | deg | TIA schematic |
 | TIA transimpedance at DC, differential | | 3.60 | 3.99 | 4.40 | kohm | TIA schematic |
-| TIA IF corner (-3 dB) | | 73.9 | 100.8 | 127.9 | MHz | TIA schematic |
-| IF response at 10.9 MHz, relative to DC | | -0.059 | -0.038 | +0.004 | dB | TIA schematic |
-| bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.21 | 1.38 | 1.54 | us | bias schematic |
+| TIA IF corner (-3 dB) | | 73.8 | 100.6 | 127.6 | MHz | TIA schematic |
+| IF response at 10.9 MHz, relative to DC | | -0.055 | -0.035 | +0.005 | dB | TIA schematic |
+| bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.22 | 1.39 | 1.56 | us | bias schematic |
 | TIA output common mode against VCM after start-up | worst of both TIAs after a 100 ns and a 10 us supply ramp | 0.87 | 1.72 | 15.60 | mV | TIA and bias schematics |
 | LO recovery from an invalid counter state | worst of the eight invalid states | | 5 | 5 | clocks | LO schematic |
-| LO duty cycle at the switch gates | tt, 2.8 GHz clock | 49.1 | | 49.2 | % | LO schematic |
-| LO phase skew at the switch gates | tt, 2.8 GHz clock | | 0.61 | | ps | LO schematic |
+| LO duty cycle at the switch gates | 2.8 GHz clock | 48.65 | 49.32 | 49.64 | % | LO schematic, commit 6a066ed |
+| LO phase skew at the switch gates | 2.8 GHz clock | 0.11 | 0.12 | 1.23 | ps | LO schematic, commit 6a066ed |
 
-The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The mismatch rows are pessimistic for the large finger groups, because the kit's mismatch model draws the width and length offsets once for each device instance whatever its finger count, so a 44-finger group carries the 1.5% length error of a single finger, on the schematic and on the merged extraction alike. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit dfbc83d (2026-12-20). At ss_hot and ss_cold the LO skew rises to 4.6 and 5.8 ps, which the trim absorbs as a phase error of each path. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened and the TIA's output sources made smaller), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt.
+The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The mismatch rows are pessimistic for the large finger groups, because the kit's mismatch model draws the width and length offsets once for each device instance whatever its finger count, so a 51-finger group carries the 1.5% length error of a single finger, on the schematic and on the merged extraction alike. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit 6a066ed (2026-12-20). The skew of 1.23 ps is the single-ended rise of the 90-degree phase at ss_cold, while the differential crossings at the switch gates sit within 0.51 ps of their ideal spacing at every corner. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened, the TIA's output sources made smaller and the paths re-weighted), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt. The third residual of the switched model agrees with its own chain run within 62.85 dB, so the model predicts the rejection at mid-code within about a quarter of a trim step.
 
-The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 54.68 dB, so the spread comes from the trim solver's single step on the measured lattice and not from the slices' own errors. The model's IIP3 meets the -5 dBm stretch goal at every corner and read 1.4 dB over the two-tone check at tt on the same cells, because the switching adds distortion that no frozen block bench sees. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
+The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 55.74 dB, so each slice's own error, which the solver does not know, holds it under 55 dB. The model's IIP3 meets the -5 dBm stretch goal at every corner. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
 
 ## Trimming
 
@@ -119,37 +120,28 @@ Generated by `doc/trim_steps.py` from the model bench of commit 14d0012 at the f
 
 A frame is 20 bits, shifted in MSB first in the order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. Change SDATA and SLOAD between 0.5 and 5 ns after a rising edge of SCLK. The register samples SLOAD on the next rising edge, and when it is high it loads all 20 outputs together and does not shift, so the pins stay static while a frame is shifted in. The first load after reset releases RST.
 
-For example, the nominal mixer at tt and fLO 0.35 GHz trims to early 23 and late 9 on both quadratures (`lo_range` at tt, 2026-12-20). The words are 10111 and 01001, the frame is 10111 01001 10111 01001, and you shift in 0xBA6E9.
+The nominal mixer at tt and fLO 0.35 GHz keeps mid-code (`lo_range` at tt on commit dff5f68, 2026-12-20), and the ten mismatch samples of the CI run trim to within two steps of it. For example, a sample that trims to early 17 and late 15 on I and on Q takes the words 10001 and 01111 and the frame 10001 01111 10001 01111, so you shift in 0x8BE2F.
 
 | code | early word | late word | frame |
 |---|---|---|---|
 | mid-code | 10000 | 10000 | 0x84210 |
-| early 23, late 9 on I and Q | 10111 | 01001 | 0xBA6E9 |
+| early 17, late 15 on I and Q | 10001 | 01111 | 0x8BE2F |
 
-The codes found at 27 C held HR3 at 58.3 dB at -20 C and 62.6 dB at 85 C on the extracted core (`trim_hold` at tt, commit 3366d22, 2026-12-20, before the coupling network's wire loads were added).
+The switched model keeps mid-code at 27 C and reads HR3 of 61.1 and 60.9 dB at -20 and 27 C with it (`records` at tt on commit dff5f68, 2026-12-20, stopped before 85 C). On an earlier design the transistor chain held the codes of 27 C at 58.3 dB at -20 C and 62.6 dB at 85 C (`trim_hold` at tt, commit 3366d22). `trim_hold` was not run on this design.
 
 ## LO range
 
-One set of codes does not hold over the whole LO range. The codes solved at fLO 0.35 GHz hold HR3 of 56.7 dB or more down to 0.25 GHz, but only 49.3 dB at 0.15 GHz at tt and 47.5 dB at ss_hot. Until one set holds, trim per LO band: run the trimming procedure at the centre of each band, keep each band's frame in your controller, and shift that frame in and strobe SLOAD when you retune into the band. The register loads all 20 trim pins at once and asserts RST only from RESET_N, so the divider keeps running. Two bands, 0.15 to 0.25 GHz and 0.25 to 0.35 GHz, are the fewest that the runs below allow. The codes of a trim at the lower band's own centre were not run.
+The design cancels the third- and fifth-harmonic residuals at fLO 0.35 GHz, where the trim at tt keeps mid-code. Lower in the LO range the charge that the paths share with the summing node and its cancellation move apart, and HR3 falls to 54.1 dB at 0.25 GHz and 46.1 dB at 0.15 GHz with the same codes. Trim per LO band if you need more there: run the trimming procedure at the centre of each band, keep each band's frame in your controller, and shift that frame in and strobe SLOAD when you retune into the band. The register loads all 20 trim pins at once and asserts RST only from RESET_N, so the divider keeps running. Two bands, 0.15 to 0.25 GHz and 0.25 to 0.35 GHz, are the fewest that the runs below allow. The codes of a trim at the lower band's own centre were not run.
 
-Eight LO phases cannot reject the seventh and ninth LO harmonics, whatever the path weights. A carrier near 7 fLO reaches the output with HR7 of 16.9 to 17.7 dB and one near 9 fLO with HR9 of 18.9 to 20.2 dB, close to the 16.9 and 19.1 dB of an ideal eight-phase mixer. The cable band reaches 7 fLO for fLO below about 0.26 GHz and 9 fLO below about 0.2 GHz, so there you must attenuate the band near 7 fLO and 9 fLO ahead of the mixer or cancel it in the receiver's digital back end.
+Eight LO phases cannot reject the seventh and ninth LO harmonics, whatever the path weights. A carrier near 7 fLO reaches the output with HR7 of 16.9 to 17.2 dB and one near 9 fLO with HR9 of 19.0 to 19.5 dB, close to the 16.9 and 19.1 dB of an ideal eight-phase mixer. The cable band reaches 7 fLO for fLO below about 0.26 GHz and 9 fLO below about 0.2 GHz, so there you must attenuate the band near 7 fLO and 9 fLO ahead of the mixer or cancel it in the receiver's digital back end.
 
 | fLO (GHz) | corner | codes (early, late) | CG (dB) | HR3 (dB) | HR5 (dB) | HR7 (dB) | HR9 (dB) | IRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 0.35 | tt | mid-code | 21.51 | 34.1 | 44.0 | 17.11 | 19.34 | 93.6 |
-| 0.35 | tt | 23, 9 | 21.55 | 56.8 | 45.7 | 17.15 | 19.29 | 94.3 |
-| 0.25 | tt | mid-code | 21.57 | 34.6 | 42.9 | 16.88 | 18.92 | 86.1 |
-| 0.25 | tt | 23, 9 | 21.61 | 63.1 | 47.5 | 16.92 | 18.88 | 85.4 |
-| 0.15 | tt | mid-code | 21.62 | 35.2 | 41.9 | 16.90 | 18.98 | 80.3 |
-| 0.15 | tt | 23, 9 | 21.67 | 49.3 | 49.2 | 16.94 | 18.96 | 80.9 |
-| 0.35 | ss_hot | mid-code | 19.48 | 34.3 | 49.3 | 17.60 | 20.24 | 71.7 |
-| 0.35 | ss_hot | 24, 10 | 19.59 | 58.9 | 41.8 | 17.67 | 20.20 | 71.1 |
-| 0.25 | ss_hot | mid-code | 19.56 | 35.0 | 47.1 | 17.02 | 19.16 | 89.7 |
-| 0.25 | ss_hot | 24, 10 | 19.66 | 56.7 | 43.3 | 17.06 | 19.12 | 90.2 |
-| 0.15 | ss_hot | mid-code | 19.62 | 36.1 | 44.4 | 16.87 | 18.90 | 88.0 |
-| 0.15 | ss_hot | 24, 10 | 19.73 | 47.5 | 45.9 | 16.91 | 18.87 | 88.6 |
+| 0.35 | tt | mid-code, as trimmed | 21.56 | 63.7 | 57.7 | 17.19 | 19.45 | 92.6 |
+| 0.25 | tt | mid-code | 21.63 | 54.1 | 60.0 | 16.93 | 18.98 | 77.4 |
+| 0.15 | tt | mid-code | 21.69 | 46.1 | 59.2 | 16.95 | 19.03 | 80.3 |
 
-The table comes from the `lo_range` bench (`make lo_range` on commit 91deedf, 2026-12-20), which runs the whole chain with the extracted core and the coupling network's wire loads, without mismatch, with 10 mV tones at the wanted frequency and near 3, 5, 7 and 9 fLO on IF bins 2, 3, 5, 8 and 10 of fLO/64. HR figures are the lower of I and Q, and CG is that of I. The codes are those that the trim bench's solver finds from the run at 0.35 GHz and mid-code, held at the lower LO frequencies, at each corner's own temperature. HR7 and HR9 are read at bins 8 and 10, where the loaded TIA is up to 0.66 and 1.28 dB under the wanted bin at ss_hot and 0.35 GHz, which raises them by that much over a reading at the wanted bin.
+The table comes from the `lo_range` bench at tt (`signoff sim signoff/cherm.toml lo_range` on commit dff5f68, 2026-12-20, 6462 CPU-s), which runs the whole chain with the extracted core and the coupling network's wire loads, without mismatch, with 10 mV tones at the wanted frequency and near 3, 5, 7 and 9 fLO on IF bins 2, 3, 5, 8 and 10 of fLO/64. HR figures are the lower of I and Q, and CG is that of I. The trim bench's solver, with the step table at tt, keeps mid-code at 0.35 GHz, so the trimmed rows are the mid-code rows. ss_hot was not run on this design. The switched model (`make records`) reads HR3 of 45.4 dB at 0.15 GHz against the chain's 46.1 dB, and the LO-range plot sets its curve beside the chain's points.
 
 ## Trim register
 

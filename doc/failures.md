@@ -242,3 +242,5 @@ The first drawn core could not have been trimmed. A trim run on its extraction a
 **Crossed corners run on mixed versions.** The first `make crossings` ran `lo_recovery` on two deck versions while a cell changed under it. The run script now records the commit and the hashes of each deck and of the cells in `runs.csv`, and the whole run was repeated.
 
 **Chain bench timed out at ff_cold.** With twelve simulators on eight cores, a chain run at ff_cold stopped at the bench's 20-minute time-out (`signoff sim` at ff_cold, 2026-12-20), because signoff's time-out counts wall-clock time and a chain run takes 510 to 690 CPU-seconds on its own core. The chain-length benches now allow 45 minutes, the trim 90 minutes for its two runs a sample, and the model 60 minutes.
+
+**Planted layout fault off its context.** The CI run of commit dff5f68 ended SIGNOFF FAIL on `signoff/cherm_core.toml` alone, with "patch exited with 1: 1 out of 1 hunk FAILED", because the planted fault `swapped_trim_fingers` still named the early and late fixed fingers of the old split (22 and 22 a tier) that this version changed to 26/25 and 19/19. The patch now carries the new split, and its slices and the LVS failure it plants are unchanged.
