@@ -91,7 +91,7 @@ The figures below come from the CI run on a clean clone of commit dff5f68 (`.ci/
 | settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 82.3 (+7.3) | 75.4 (+0.4) | 82.3 (+7.3) | 84.0 (+9.0) |
 | cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.56 (+1.56) | 19.52 (+1.52) | 20.38 (+2.38) | 22.75 (+1.25) |
 
-The nominal chain at mid-code, without mismatch, now reads HR3 of 63.8, 51.1, 53.5 and 52.6 dB and HR5 of 58.1, 51.4, 50.9 and 66.7 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before this design, so the rejection at mid-code comes from the design. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.85 dB and its fifth within 66.93 dB at every corner. The model's fifth-residual figure and the step table's figures have no row beyond those above. The step table is the model bench's own output at the same commit, so its comparison reads zero here. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
+The nominal chain at mid-code, without mismatch, now reads HR3 of 63.8, 51.1, 53.5 and 52.6 dB and HR5 of 58.1, 51.4, 50.9 and 66.7 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before this design, so the rejection at mid-code comes from the design. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.85 dB and its fifth within 66.93 dB at every corner. The fifth residual's difference has no row of its own. The step table is the model bench's own output at the same commit, so its comparison reads zero here. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
