@@ -245,7 +245,7 @@ The first drawn core could not have been trimmed. A trim run on its extraction a
 
 **Trim lines shorted after the outer runs changed length.** The first layout with 51 and 37 fixed fingers gave the early run one more column and the late run one fewer, and `signoff extract` reported "the ports TE4 and TE3 are shorted" and TE2 with TE1 and TE0, and the same on the late side. The N tiers hold the P tiers' slots reversed, so with runs of unequal length a P-side trim line's metal 3 fell on an N-side line of another bit. Both outer runs now hold 14 slots (seven fixed-finger columns each), and the core is DRC clean and matches LVS.
 
-**Truncated products in the switched model.** The first harmonic-transfer code formed each quad's terms from conversion matrices cut at the kept sidebands. With a switch conductance far above the summing node's admittance, the missing tail of each product swamped the node, and HR3 moved from 38.4 to 42.5 dB between 48 and 96 sidebands on a test network. The path terms are now formed over twice the sidebands and cut back, which agrees with the time-domain reference within 1e-5 of the residual at 48 sidebands, and the benches read every response out to 96 fLO.
+**Truncated products in the switched model.** The first harmonic-transfer code formed each quad's terms from conversion matrices cut at the kept sidebands. With a switch conductance far above the summing node's admittance, the missing tail of each product weighed on the node: on a test network of three paths (a design script, 2026-12-20) the third residual at 48 sidebands differed from the time-domain reference by 3.4e-3 of the wanted tone. The path terms are now formed over twice the sidebands and cut back, which left 6.5e-5 at 48 sidebands on the same network, and the benches read every response out to 96 fLO.
 
 **LO gate run too short at the slow corners.** The first switched-block bench read one LO period after the first crossing past 6 ns from a 10 ns run, and at ss_hot, ss_cold and ff_cold that period ran past the end ("LO run ends before one period after its reference crossing"). The run now lasts at least 2.2 periods past its start.
 
