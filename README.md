@@ -68,7 +68,7 @@ In the same run the bench simulates the chain for 32 LO cycles at mid-code with 
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit dff5f68 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught. `signoff/cherm_core.toml` passed DRC, LVS, extraction and its 2 spec items but ended SIGNOFF FAIL, because its planted layout fault no longer applied to the layout script, whose finger split this version changed, and `.ci/run` exited with 2. The patch was moved onto the new split in commit 2d8919e, and `make extract` and `signoff run signoff/cherm_core.toml` were then run again on a clean clone of that commit with an empty HOME: SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught (2026-12-20, ending 04:01 UTC). The whole `.ci/run` was not repeated on commit 2d8919e for lack of time, so no run of it is green on this version. pytest passed 126 cases, and `make test` took about 88 minutes of wall time on eight cores that up to five other simulations shared. What is still open is listed in `signoff/pending`, which a passing CI run prints after the verdicts. Because `signoff run signoff/cherm_core.toml` failed, `make test` stopped there, so this run printed neither the CPU summary nor `signoff/pending`. The pending list was read from the repository afterwards, and `benches/cpu_total.py` was run on the run's folders. The commits after dff5f68 change only the planted layout fault's patch, documents, plots and the text of `signoff/pending`, which then gained the rows `lo_range_hold` and `irr_post_samples` and the crossed-corner figures of this design.
+The figures below come from the CI run on a clean clone of commit dff5f68 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught. `signoff/cherm_core.toml` passed DRC, LVS, extraction and its 2 spec items but ended SIGNOFF FAIL, because its planted layout fault no longer applied to the layout script, whose finger split this version changed, and `.ci/run` exited with 2. The patch was moved onto the new split in commit 2d8919e, and `make extract` and `signoff run signoff/cherm_core.toml` were then run again on a clean clone of that commit with an empty HOME: SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught (2026-12-20, ending 04:01 UTC). A whole `.ci/run` on a clean clone of commit 255f183, which holds the fixed patch, was started at 04:03 UTC and had not finished when this record was written, so no whole run of it is green on this version. pytest passed 126 cases, and `make test` took about 88 minutes of wall time on eight cores that up to five other simulations shared. What is still open is listed in `signoff/pending`, which a passing CI run prints after the verdicts. Because `signoff run signoff/cherm_core.toml` failed, `make test` stopped there, so this run printed neither the CPU summary nor `signoff/pending`. The pending list was read from the repository afterwards, and `benches/cpu_total.py` was run on the run's folders. The commits after dff5f68 change only the planted layout fault's patch, documents, plots and the text of `signoff/pending`, which then gained the rows `lo_range_hold` and `irr_post_samples` and the crossed-corner figures of this design.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
