@@ -24,10 +24,14 @@ op
 
 * The 1-finger slice is read per side against the mean finger of the fixed slice on that
 * side (PMOS, then NMOS), and every slice with both sides together. Slice n has 2^n fingers.
+* fixed fingers of each outer path, as in cells/cherm_core.sp
+let fixed_e = 51
+let fixed_l = 38
 foreach path e l
+  let count = fixed_{$path}
   foreach side p n
-    let fixed = abs(@n.xq.xcore.xmp{$side}_{$path}.nsg13_lv_pmos[ids])/44
-    let fixed_n = abs(@n.xq.xcore.xmn{$side}_{$path}.nsg13_lv_nmos[ids])/44
+    let fixed = abs(@n.xq.xcore.xmp{$side}_{$path}.nsg13_lv_pmos[ids])/count
+    let fixed_n = abs(@n.xq.xcore.xmn{$side}_{$path}.nsg13_lv_nmos[ids])/count
     let finger_rel = abs(@n.xq.xcore.xmp{$side}_{$path}0.nsg13_lv_pmos[ids])/fixed
     let finger_n_rel = abs(@n.xq.xcore.xmn{$side}_{$path}0.nsg13_lv_nmos[ids])/fixed_n
     let fixed_ua = fixed*1e6
@@ -35,7 +39,7 @@ foreach path e l
     echo "finger_rel = $&finger_rel"
     echo "finger_n_rel = $&finger_n_rel"
   end
-  let fixed = (abs(@n.xq.xcore.xmpp_{$path}.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_{$path}.nsg13_lv_pmos[ids]))/88
+  let fixed = (abs(@n.xq.xcore.xmpp_{$path}.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_{$path}.nsg13_lv_pmos[ids]))/(2*count)
   let fingers = 1
   foreach bit 0 1 2 3 4
     let slice = abs(@n.xq.xcore.xmpp_{$path}{$bit}.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_{$path}{$bit}.nsg13_lv_pmos[ids])

@@ -63,7 +63,8 @@ let gm_power_mw = -2*i(vcore)*v(vcore)*1e3
 let icenter = abs(@n.xq.xcore.xmpp_c.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_c.nsg13_lv_pmos[ids])
 let iearly = abs(@n.xq.xcore.xmpp_e.nsg13_lv_pmos[ids]) + abs(@n.xq.xcore.xmpn_e.nsg13_lv_pmos[ids])
 let ifinger_ua = icenter/170*1e6
-let ifinger_outer_ua = iearly/88*1e6
+* the early path has 51 fixed fingers, two PMOS each
+let ifinger_outer_ua = iearly/102*1e6
 let vraw = v(xq.rawp_c)
 let vsd = v(xq.xcore.head_c) - v(xq.rawp_c)
 echo "gm_power_mw = $&gm_power_mw"

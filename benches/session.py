@@ -39,10 +39,10 @@ def resolved(path):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(folder, title, body, header=None):
-    """Deck with the corner header and the cells that signoff supplies."""
+def write_deck(folder, title, body, header=None, netlist=None):
+    """Deck with the corner header and the cells that signoff supplies (or a bench's copy of them)."""
     header = header or os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"

@@ -43,14 +43,14 @@ set num_threads=1
 option reltol=1e-4 method=gear
 
 * solve the conducting point at full supply
-* A finger's current is the quadrature's supply over 410 PMOS, two for each of the 205 fingers
-* that are on at mid-code.
+* A finger's current is the quadrature's supply over 412 PMOS, two for each of the 206 fingers
+* that are on at mid-code (85 center, 51 + 16 early, 38 + 16 late).
 echo "solving the operating point"
 op
 let iref_op = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let iref_op_ua = iref_op*1e6
-let ifi_op = abs(i(vsensei))/410
-let ifq_op = abs(i(vsenseq))/410
+let ifi_op = abs(i(vsensei))/412
+let ifq_op = abs(i(vsenseq))/412
 let ifi_op_ua = ifi_op*1e6
 let ifq_op_ua = ifq_op*1e6
 let vcm_op = v(vcm)
@@ -81,8 +81,8 @@ save @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmsi.nsg13_lv_nmos[ids]
 tran 1n 5u
 let iref = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let isu = @n.xbias.xmsi.nsg13_lv_nmos[ids]
-let ifi = abs(i(vsensei))/410
-let ifq = abs(i(vsenseq))/410
+let ifi = abs(i(vsensei))/412
+let ifq = abs(i(vsenseq))/412
 let npts = length(time)
 let iref_end_ua = iref[npts-1]*1e6
 let i_finger_end_ua = ifi[npts-1]*1e6
@@ -154,8 +154,8 @@ echo "tia_out_start_v = $&out_start"
 * finger currents against the solved point
 let ifi_target = $ifi_target
 let ifq_target = $ifq_target
-let ifi_slow = abs(i(vsensei)[npts-1])/410
-let ifq_slow = abs(i(vsenseq)[npts-1])/410
+let ifi_slow = abs(i(vsensei)[npts-1])/412
+let ifq_slow = abs(i(vsenseq)[npts-1])/412
 let ifi_slow_ua = ifi_slow*1e6
 let ifq_slow_ua = ifq_slow*1e6
 let err_i = abs(ifi_slow - ifi_target)/ifi_target

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
+from benches.finger_groups import MAX_FINGERS, split_groups  # noqa: E402
 from benches.session import ROOT, Session, SimulationError, child_cpu, log, resolved, write_deck  # noqa: E402
 from model.bins import BinPlan  # noqa: E402
 from model.chain import SETTLE_S, VECTORS, ChainRun  # noqa: E402
@@ -88,8 +89,14 @@ def main():
     phases = if_phases(folder)
     log(f"trim: IF phases {phases}")
 
+    # the mismatch samples draw each transconductor's length offset for at most MAX_FINGERS fingers
+    text, merged, split = split_groups(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = folder / "cells_grouped.spice"
+    netlist.write_text(f"* written by benches/trim.py: transconductor devices in groups of at most {MAX_FINGERS} fingers\n"
+                       + text)
+    log(f"trim: {merged} transconductor devices split into {split} groups of at most {MAX_FINGERS} fingers")
     body = resolved("benches/chain_circuit.sp") + "\n.options method=gear rshunt=1e9 klu\n"
-    session = Session(write_deck(folder, "trim", body), folder)
+    session = Session(write_deck(folder, "trim", body, netlist=netlist), folder)
     try:
 
         log("trim: chain run at mid-code")

@@ -1,9 +1,12 @@
 * Cherm TIA feedback network
 .subckt cherm_tia_net INP INN OUTP OUTN CMS VSS
 
-* feedback resistors, 2 kohm, same width as the bias reference resistor
-XRFP INP OUTN VSS rppd w=1u l=7.6u b=0
-XRFN INN OUTP VSS rppd w=1u l=7.6u b=0
+* feedback resistors, 2 kohm, 4 um wide and 16 times the area of a 1 um body: the kit's rppd
+* mismatch reads 0.68% a resistor at 1 x 7.6 um and 0.15% at this size, and R_F set the I/Q gain
+* mismatch that the image rejection samples read. The length keeps 2.02 kohm at typical; the
+* smaller contact share moves R_F against the bias reference resistor by +0.6% at bcs.
+XRFP INP OUTN VSS rppd w=4u l=30.94u b=0
+XRFN INN OUTP VSS rppd w=4u l=30.94u b=0
 
 * feedback capacitors, 0.7 pF for a 114 MHz corner and the loop's phase lead
 XCFP INP OUTN cap_cmim w=21.6u l=21.6u

@@ -11,7 +11,9 @@ DR25 by the new floor row, DR26 and DR27 by the chain and benches on the extract
 DR28 and DR29 by the model bench and the trim register. DR30 to DR35 come from the review of
 the finished specification, which read its cells, benches, model and documents, ran the chain at
 the bottom of the LO range and tried the README's first command in a fresh clone. DR36 to DR41
-come from the switched model of the summing node and the design changes that it led to.
+come from the switched model of the summing node and the design changes that it led to. DR42 to
+DR44 come from the image rejection of the mismatch samples and a reading of the block benches'
+finger counts.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +351,28 @@ come from the switched model of the summing node and the design changes that it 
        the slow and the fast corners.
      - ``chain`` at every corner (HR3 and HR5 at mid-code), ``lo_timing`` outside CI, and the
        ``lo_skew`` row of ``signoff/pending`` for the 1.23 ps left at ss_cold.
+   * - DR42
+     - The ten mismatch samples read image rejection down to 40 dB after trim, and the I/Q gain
+       mismatch came mostly from the TIA feedback resistors: one 1 x 7.6 um rppd body carries a
+       0.68% sigma, which put 0.72% on the Q/I gain ratio through the two TIAs.
+     - major
+     - The feedback resistors are 4 x 30.94 um, 16 times the area at the same 2.02 kohm, which
+       leaves 0.17% through the TIAs; the loop margins and the IF response are unchanged within
+       0.1 degree and 0.01 dB at the four corners.
+     - ``trim`` (``irr_pre_db`` and ``irr_post_db`` at ten samples), ``tia_loop``, ``tia_ac``.
+   * - DR43
+     - The merged extraction makes each path's fixed fingers one instance, and the kit draws the
+       width and length offsets once per instance (DR33), so the samples read a 0.555% sigma of
+       the transconductors' Q/I gain ratio where one instance a finger reads 0.233%.
+     - minor
+     - The trim bench splits each transconductor device into parallel groups of at most 16
+       fingers (0.350%), for about 14% more CPU time in its chain runs. The circuit is unchanged
+       and the samples stay pessimistic.
+     - ``tests/test_finger_groups.py``: the groups keep the merged sizes, only the devices on the
+       RAW outputs of the core are split, and unreadable netlists fail. ``trim``.
+   * - DR44
+     - ``gm_match``, ``gm_path`` and ``startup`` still counted 44 fixed fingers (410 PMOS at
+       mid-code) after the outer paths became 51 and 38.
+     - minor
+     - Each takes the counts of the cells (412 PMOS at mid-code).
+     - ``gm_match`` and ``gm_path`` with ``--schematic`` at tt (nominal finger ratio 1), ``startup``.

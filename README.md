@@ -203,12 +203,12 @@ make flow
 |---|---|---|
 | `chain` | deck and post script | CG on I and Q, IRR from z = I - jQ, supply power, HR3 and HR5 on I and Q, the floor at IF bins 1 and 4, CPU time, time points, Newton iterations per point |
 | `floor` | deck and post script | the chain with the harmonic tones removed: output at bins 3 and 5 below the wanted tone, CG, design use only |
-| `trim` | command, one ngspice session a sample | HR3 and HR5 at mid-code, the codes solved with the step table at the corner, HR3, HR5 and IRR after trim, clip flag, chain runs used, CPU time and time points |
+| `trim` | command, one ngspice session a sample, the core's transconductor devices split into parallel groups of at most 16 fingers (`benches/finger_groups.py`) so that the kit's per-instance length offset covers 16 fingers, not a whole path | HR3 and HR5 at mid-code, the codes solved with the step table at the corner, HR3, HR5 and IRR after trim, clip flag, chain runs used, CPU time and time points |
 | `trim_hold` | command | nominal chain trimmed at the corner's temperature, then held at -20 and 85 C, design use only |
 | `noise` | command | DSB NF estimate at 1 MHz IF with each contribution and the OTA's noise gain |
 | `tia_loop` | deck | differential and common-mode phase margins, loop gain at 27.3 MHz, with a real quadrature as the load |
 | `tia_ac` | deck | IF response of the loaded TIA at bins 2, 3 and 5 |
-| `startup` | deck | start-up time of the transconductors' finger current (each quadrature's supply over its 410 input PMOS at mid-code) from a 100 ns supply ramp, start-up branch current at the end, each TIA's output common mode against VCM after that ramp and after a 10 us ramp, and the finger currents against the solved point after the slow ramp |
+| `startup` | deck | start-up time of the transconductors' finger current (each quadrature's supply over its 412 input PMOS at mid-code) from a 100 ns supply ramp, start-up branch current at the end, each TIA's output common mode against VCM after that ramp and after a 10 us ramp, and the finger currents against the solved point after the slow ramp |
 | `lo_recovery` | deck | clocks from each of the eight invalid counter states to the valid Johnson cycle |
 | `lo_timing` | deck | LO duty cycle, phase skew, edge time and power at 2.8 GHz, design use only |
 | `gm_path` | deck | transconductance per unit, trim step, output resistance ratio, input capacitance, design use only, on the schematic core |
