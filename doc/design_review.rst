@@ -12,8 +12,8 @@ DR28 and DR29 by the model bench and the trim register. DR30 to DR35 come from t
 the finished specification, which read its cells, benches, model and documents, ran the chain at
 the bottom of the LO range and tried the README's first command in a fresh clone. DR36 to DR41
 come from the switched model of the summing node and the design changes that it led to. DR42 to
-DR44 come from the image rejection of the mismatch samples and a reading of the block benches'
-finger counts.
+DR46 come from the image rejection of the mismatch samples, a reading of the block benches'
+finger counts, and a trace of the floor at the hot slow corners.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +376,24 @@ finger counts.
      - minor
      - Each takes the counts of the cells (412 PMOS at mid-code).
      - ``gm_match`` and ``gm_path`` with ``--schematic`` at tt (nominal finger ratio 1), ``startup``.
+   * - DR45
+     - A path's third-harmonic current is a third of its fundamental, so a quadrature's trim of
+       its third residual r moves its gain by about 3|r|, and I and Q trimmed to different codes
+       leave with gains apart by up to about 1%: the ten samples read 46.9 dB of image rejection at
+       mid-code and 42.2 dB after trim at worst (CI run of commit 42d901b).
+     - major
+     - None in this version. The datasheet states the cost, and ``irr_post_samples`` in
+       ``signoff/pending`` holds the 50 dB aim, which needs about 56 dB of HR3 at mid-code on every
+       sample or a gain trim between I and Q.
+     - ``trim`` (``irr_pre_db`` and ``irr_post_db`` at ten samples).
+   * - DR46
+     - ``settle_floor`` reads its guard bin 1 on a chain run with all three tones, and the RF
+       third-order products 2 f1 - f3 and 2 f3 - f5 fall one bin under and over fLO, so on IF bin 1.
+       At ss_hot they set the Q figure (75.4 dB, against 82.5 dB with the wanted tone alone), and
+       at ss_hot_bcs they miss the limit (72.5 dB, against 83.7 dB).
+     - minor
+     - The row keeps the products in its reading and its text says so. The crossed corner stays
+       on ``signoff/pending`` (``crossing_floor_ss_hot_bcs``) until the tone plan keeps third-order
+       products off the guard bins or the floor is read without the harmonic tones.
+     - Development runs of the chain deck at ss_hot and ss_hot_bcs: a later window and runs with
+       the harmonic tones removed (2026-12-21).

@@ -68,46 +68,46 @@ In the same run the bench simulates the chain for 32 LO cycles at mid-code with 
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit dff5f68 (`.ci/run` with an empty HOME, 2026-12-20), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught. `signoff/cherm_core.toml` passed DRC, LVS, extraction and its 2 spec items but ended SIGNOFF FAIL, because its planted layout fault no longer applied to the layout script, whose finger split this version changed, and `.ci/run` exited with 2. The patch was moved onto the new split in commit 2d8919e, and `make extract` and `signoff run signoff/cherm_core.toml` were then run again on a clean clone of that commit with an empty HOME: SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught (2026-12-20, ending 04:01 UTC). A whole `.ci/run` on a clean clone of commit 255f183, which holds the fixed patch, was started at 04:03 UTC and had not finished when this record was written, so no whole run of it is green on this version. pytest passed 126 cases, and `make test` took about 88 minutes of wall time on eight cores that up to five other simulations shared. What is still open is listed in `signoff/pending`, which a passing CI run prints after the verdicts. Because `signoff run signoff/cherm_core.toml` failed, `make test` stopped there, so this run printed neither the CPU summary nor `signoff/pending`. The pending list was read from the repository afterwards, and `benches/cpu_total.py` was run on the run's folders. The commits after dff5f68 change only the planted layout fault's patch, documents, plots and the text of `signoff/pending`, which then gained the rows `lo_range_hold` and `irr_post_samples` and the crossed-corner figures of this design.
+The figures below come from the CI run on a clean clone of commit 42d901b (`.ci/run` with an empty HOME, 2026-12-21, 06:47 to 07:37 UTC), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught, and `signoff/cherm_core.toml` SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught. pytest passed 129 cases, `.ci/run` exited with 0, and `make test` took 2966 s of wall time on eight cores with no other simulation on the machine. What is still open is listed in `signoff/pending`, which the run printed after the verdicts. The commits after 42d901b change no cell or bench: they add `doc/nominal_codes.py` and its test, change the comment and the text of the `settle_floor` row in `signoff/cherm.toml` (not its figure or limit), and change documents and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.51 (+1.51) | 20.38 (+2.38) | 22.75 (+1.25) |
-| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.51 (+1.51) | 20.38 (+2.38) | 22.75 (+1.25) |
-| function_tt, function, IRR (dB) | 30 or more | extracted core | 91.4 (+61.4) | 82.9 (+52.9) | 80.6 (+50.6) | 78.9 (+48.9) |
+| cg_i, conversion gain to I (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.54 (+1.54) | 20.39 (+2.39) | 22.72 (+1.28) |
+| cg_q, conversion gain to Q (dB) | 18 to 24 | extracted core | 21.56 (+1.56) | 19.54 (+1.54) | 20.39 (+2.39) | 22.72 (+1.28) |
+| function_tt, function, IRR (dB) | 30 or more | extracted core | 95.3 (+65.3) | 82.9 (+52.9) | 80.6 (+50.6) | 78.9 (+48.9) |
 | power (mW) | 30 or less | extracted core | 15.7 (+14.3) | | | |
 | nf_dsb, DSB NF at 1 MHz, estimate (dB) | 13 or less | extracted core | 9.19 (+3.81) | 11.36 (+1.64) | 9.97 (+3.03) | 8.12 (+4.88) |
-| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 64.8 (+9.8) | 69.8 (+14.8) | 60.5 (+5.5) | 63.7 (+8.7) |
-| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.2 (+17.2) | 74.9 (+19.9) | 68.5 (+13.5) | 71.1 (+16.1) |
+| tia_pm, differential phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 64.8 (+9.8) | 69.8 (+14.8) | 60.4 (+5.4) | 63.6 (+8.6) |
+| cmfb_pm, common-mode phase margin (deg) | 55 or more | TIA schematic, extracted core as load | 72.2 (+17.2) | 74.9 (+19.9) | 68.5 (+13.5) | 71.0 (+16.0) |
 | startup, finger current start-up (us) | 2 or less | bias schematic, extracted core as load | 1.39 (+0.61) | 1.45 (+0.55) | 1.56 (+0.44) | 1.22 (+0.78) |
 | startup_tia_cm, TIA output common mode after both ramps (mV) | 50 or less | TIA and bias schematics, extracted core as load | 1.72 (+48.28) | 15.60 (+34.40) | 7.47 (+42.53) | 0.87 (+49.13) |
 | model_cg, switched model against transistors (dB) | 0.7 or less | model, extracted core | 0.004 (+0.696) | 0.008 (+0.692) | 0.010 (+0.690) | 0.005 (+0.695) |
-| residual_agreement, model against transistors, third residual (dB below the wanted tone) | 60 or more | model, extracted core | 65.42 (+5.42) | 67.83 (+7.83) | 68.74 (+8.74) | 62.85 (+2.85) |
-| step_table_length, step_table_angle (%, deg) | 5 and 3 or less | model | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
-| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.24 (+7.24) | -1.53 (+3.47) | +2.43 (+7.43) | +3.88 (+8.88) |
+| residual_agreement, model against transistors, third residual (dB below the wanted tone) | 60 or more | model, extracted core | 65.43 (+5.43) | 67.74 (+7.74) | 68.75 (+8.75) | 62.86 (+2.86) |
+| step_table_length, step_table_angle (%, deg) | 5 and 3 or less | model | 0.01, 0.00 | 0.02, 0.01 | 0.01, 0.01 | 0.01, 0.01 |
+| iip3, in-band IIP3, stretch (dBm) | -5 or more | model | +2.24 (+7.24) | -1.56 (+3.44) | +2.42 (+7.42) | +3.92 (+8.92) |
 | lo_recovery, worst clocks over the invalid states | 5 or less | LO schematic | 5 (0) | 5 (0) | 5 (0) | 5 (0) |
 | lo_sequence | 1 | LO schematic | 1 | 1 | 1 | 1 |
 | if_droop, TIA response at bin 2 (dB) | -0.1 or more | TIA schematic, extracted core as load | -0.035 (+0.065) | -0.021 (+0.079) | -0.055 (+0.045) | +0.005 (+0.105) |
-| settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 82.3 (+7.3) | 75.4 (+0.4) | 82.3 (+7.3) | 84.0 (+9.0) |
-| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.56 (+1.56) | 19.52 (+1.52) | 20.38 (+2.38) | 22.75 (+1.25) |
+| settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 83.8 (+8.8) | 75.4 (+0.4) | 82.3 (+7.3) | 84.1 (+9.1) |
+| cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.56 (+1.56) | 19.55 (+1.55) | 20.39 (+2.39) | 22.72 (+1.28) |
 
-The nominal chain at mid-code, without mismatch, now reads HR3 of 63.8, 51.1, 53.5 and 52.6 dB and HR5 of 58.1, 51.4, 50.9 and 66.7 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before this design, so the rejection at mid-code comes from the design. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.85 dB and its fifth within 66.93 dB at every corner. The fifth residual's difference has no row of its own. The step table is the model bench's own output at the same commit, so its comparison reads zero here. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
+The nominal chain at mid-code, without mismatch, reads HR3 of 64.6, 51.0, 53.4 and 52.7 dB and HR5 of 57.8, 51.4, 50.9 and 66.5 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before the design of issue 14, so the rejection at mid-code comes from the design. Solved from those runs' waveforms with the trim's solver and step table (`doc/nominal_codes.py` on the run's folder), the nominal codes are early 16 and late 16 at tt, 16 and 17 at ss_hot and ss_cold, and 16 and 15 at ff_cold, on I and on Q, so within one step of mid-code at every corner. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.86 dB and its fifth within 66.94 dB at every corner. The fifth residual's difference has no row of its own. The step table comes from the model bench of commit 14d0012, and the fresh block data of this run move its steps by 0.02% and 0.01 degree at most. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 | row | limit | worst sample | range | margin |
 |---|---|---|---|---|
-| hr3_pre, HR3 at mid-code (dB) | 30 or more | 48.78 (sample 1) | 48.78 to 59.77 | 18.78 |
-| hr5_pre, HR5 at mid-code (dB) | 30 or more | 48.11 (sample 2) | 48.11 to 55.84 | 18.11 |
-| hr3_post, HR3 after trim (dB) | 45 or more | 55.89 (sample 1) | 55.89 to 66.02 | 10.89 |
-| hr5_post, HR5 after trim (dB) | 30 or more | 46.12 (sample 3) | 46.12 to 57.43 | 16.12 |
-| irr_post, IRR after trim (dB) | 30 or more | 39.99 (sample 6) | 39.99 to 57.89 | 9.99 |
+| hr3_pre, HR3 at mid-code (dB) | 30 or more | 49.17 (sample 3) | 49.17 to 56.09 | 19.17 |
+| hr5_pre, HR5 at mid-code (dB) | 30 or more | 48.67 (sample 3) | 48.67 to 57.08 | 18.67 |
+| hr3_post, HR3 after trim (dB) | 45 or more | 57.04 (sample 8) | 57.04 to 69.28 | 12.04 |
+| hr5_post, HR5 after trim (dB) | 30 or more | 46.61 (sample 3) | 46.61 to 62.86 | 16.61 |
+| irr_post, IRR after trim (dB) | 30 or more | 42.23 (sample 10) | 42.23 to 56.54 | 12.23 |
 
-The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area. A 51-finger group therefore carries the 1.5% length error of a single 0.13 um finger, on the schematic and on the merged extraction alike, and these ten samples are pessimistic for the large groups.
+The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area, and the merged extraction makes each path's fixed fingers one instance. The trim bench therefore splits the 52 transconductor devices of each merged core into 92 parallel groups of at most 16 fingers, whose sizes add up to the merged devices'. A group of 16 fingers still carries one finger's 1.5% length error, so these ten samples stay pessimistic: in a frozen-LO bench of the two quadratures (200 seeds at tt, design runs, 2026-12-21) the Q/I gain ratio of the transconductors and quads reads a sigma of 0.555% with the merged devices, 0.350% with the groups of the trim bench and 0.233% with one instance a finger (Design failures, Image rejection after trim).
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 14 and 17 on the early paths and between 15 and 17 on the late paths, within two steps of mid-code (16). The aims of this version for the ten samples, HR3 of 40 dB or more at mid-code, 55 dB or more after trim and HR5 of 45 dB or more after trim, are met, and IRR after trim misses its 50 dB aim (`irr_post_samples`). The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation, and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 14 and 17 on the early paths and between 14 and 18 on the late paths, within two steps of mid-code (16). The aims of issue 14 for the ten samples, HR3 of 40 dB or more at mid-code, 55 dB or more after trim and HR5 of 45 dB or more after trim, are met, and IRR after trim misses its 50 dB aim (`irr_post_samples`): it reads 46.93 to 59.29 dB at mid-code and 42.23 to 56.54 dB after trim, because each quadrature's codes correct its own third residual and one code step moves the quadrature's gain by about 0.55%. The feedback resistors of this version (4 x 30.94 um) and the trim bench's finger groups raised the worst sample at mid-code from 41.45 dB (CI run of commit dff5f68). The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation, and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
-The model's stretch row for HR3 after trim over 200 draws reads 52.04 dB at tt, against 55 dB, with the finger sigma scaled from the kit's 3.47% to 4.66%, so that the model's codes spread by 0.60 steps as the transistor samples' codes did (0.68 steps in the CI run of commit 589d3b6). Its median is 59.54 dB, and 55.74 dB with exact slices, so each slice's own error is what holds it under 55 dB. HR5 and IRR after trim read 52.15 and 36.71 dB at worst, and no code clipped. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
+The model's stretch row for HR3 after trim over 200 draws reads 52.02 dB at tt, against 55 dB, with the finger sigma scaled from the kit's 3.47% to 4.66%, so that the model's codes spread by 0.61 steps as the transistor samples' codes did (0.68 steps in the CI run of commit 589d3b6), and 51.98 dB at the kit's sigma. Its median is 59.41 dB, and 55.67 dB with exact slices, so each slice's own error is what holds it under 55 dB. HR5 and IRR after trim read 52.08 and 36.69 dB at worst, and no code clipped. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
 
 | planted fault | file | caught by |
 |---|---|---|
@@ -120,24 +120,24 @@ The drawn core is DRC clean and matches LVS, with 1.96 pF of wiring in an array 
 
 ### Simulation time
 
-`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit dff5f68 stopped before that step, and `benches/cpu_total.py` was run on its folders afterwards:
+`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit 42d901b printed:
 
 | bench | runs | CPU-s | longest run (CPU-s) | time points |
 |---|---|---|---|---|
-| trim, two chain runs a sample | 10 | 15,627 | 1616 | 461,444 |
-| model, with a 32-cycle chain run at 5 ps | 4 | 3746 | 958 | |
-| chain | 4 | 3393 | 1075 | 96,956 |
-| lo_recovery | 4 | 1510 | 443 | |
-| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1436 | 439 | 53,442 |
-| noise | 4 | 597 | 168 | |
-| startup | 4 | 321 | 84 | |
-| flow | 1 | 140 | 140 | |
-| tia_loop, with the fault's reruns | 8 | 38 | 6 | |
-| tia_ac, with the fault's reruns | 8 | 16 | 3 | |
+| trim, two chain runs a sample | 10 | 11,754 | 1334 | 461,097 |
+| model, with a 32-cycle chain run at 5 ps | 4 | 3170 | 823 | |
+| chain | 4 | 2032 | 643 | 97,109 |
+| lo_recovery | 4 | 1361 | 404 | |
+| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1183 | 358 | 53,449 |
+| noise | 4 | 368 | 98 | |
+| startup | 4 | 175 | 45 | |
+| flow | 1 | 116 | 116 | |
+| tia_loop, with the fault's reruns | 8 | 27 | 4 | |
+| tia_ac, with the fault's reruns | 8 | 15 | 2 | |
 | logic, with the fault's rerun | 2 | 2 | 1 | |
-| total | | 26,825 | | |
+| total | | 20,203 | | |
 
-Up to five other simulations (the `lo_range` bench, two crossed-corner chains and the model records) shared the machine during that run, and the same work reads about 40% more CPU time under that load: a trim sample took 1482 to 1616 CPU-seconds there against 1017 to 1152 in the CI runs of the previous version, with fewer time points. The model bench now takes about 950 CPU-seconds a corner, against about 420, because it reads the switched block data and runs its agreement chain at 5 ps. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1616 CPU-seconds a sample.
+No other simulation shared the machine during that run. A trim sample took 1102 to 1334 CPU-seconds, with its transconductor devices in groups of at most 16 fingers, which cost about 14% more than the merged devices (a mid-code chain run at tt read 584 CPU-seconds merged and 753 with every device of the core split, 2026-12-21). The CI run of commit dff5f68 read 26,825 CPU-seconds in all with up to five other simulations on the machine, and the same work reads about 40% more CPU time under that load. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1334 CPU-seconds a sample.
 
 ## Design records
 
@@ -166,7 +166,7 @@ The in-band IIP3 of the whole chain was checked once with two 10 mV tones at fLO
 
 The whole chain was run over the LO range on transistors (`lo_range` at tt on commit dff5f68, 2026-12-20, 6462 CPU-s, three chain runs at a time). The trim at 0.35 GHz keeps mid-code, and HR3 reads 63.7, 54.1 and 46.1 dB at 0.35, 0.25 and 0.15 GHz, HR5 57.7, 60.0 and 59.2 dB, HR7 16.93 to 17.19 dB and HR9 18.98 to 19.45 dB. The switched model's curve lies within 0.7 dB of the chain's HR3 at 0.15 and 0.25 GHz and 2.8 dB under it at 0.35 GHz, where both are over 60 dB (the datasheet's LO-range plot). One set of codes therefore does not hold 50 dB over the LO range (`lo_range_hold` in `signoff/pending`), and the datasheet asks for a trim per LO band. ss_hot was not run on this design.
 
-A 30-sample mismatch run of one quadrature core at tt (`gm_match`) gives a finger current sigma of 7.95% and trim slice errors of 0.060, 0.088, 0.106, 0.186 and 0.310 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers.
+A 30-sample mismatch run of one quadrature core at tt (`gm_match` with `--schematic`, 2026-12-21, on the cells of commit 42d901b) gives a finger current sigma of 8.14% and trim slice errors of 0.062, 0.088, 0.105, 0.193 and 0.311 fingers (sigma) for the slices of 1, 2, 4, 8 and 16 fingers. The same run on the cells of 2026-12-20, whose outer paths had 44 fixed fingers, read 7.95%.
 
 ## Using it
 
@@ -266,4 +266,4 @@ The `logic` bench runs two testbenches in Icarus. The first checks the register 
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `crossings/` | the crossed corners and their run script, outside CI |
-| `doc/` | datasheet, design review, design failures, crossed corners, the plots and their script (`doc/plots.py` generates every PNG there but the layout plot) |
+| `doc/` | datasheet, design review, design failures, crossed corners, the plots and their script (`doc/plots.py` generates every PNG there but the layout plot), the trim step table's generator (`doc/trim_steps.py`) and `doc/nominal_codes.py`, which solves the nominal trim codes at each corner from a sign-off run's chain waveforms (`python3 doc/nominal_codes.py build/signoff/cherm/spec`) |

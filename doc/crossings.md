@@ -130,8 +130,9 @@ The product g_u·R_F sets the gain, and the bias is meant to make it track the r
 | ff_1v08_hot | extracted, commit af00769 | 19.91 | 19.91 | 18 to 24 | met | 104.5 | 526 |
 | ss_hot_bcs | extracted, commit dff5f68 | 17.58 | 17.58 | 18 to 24 | missed | 80.7 | 727 |
 | ff_cold_wcs | extracted, commit dff5f68 | 23.60 | 23.60 | 18 to 24 | met | 77.3 | 1107 |
+| ss_hot_bcs | extracted, commit 42d901b | 17.57 | 17.57 | 18 to 24 | missed | 80.7 | 780 s of wall time, 387 ns |
 
-The last five rows were run later (`signoff sim crossings/cherm_crossings.toml chain`, 2026-12-20): three on the cells of commit af00769, and two on those of commit dff5f68, whose outer paths carry 51 and 38 fingers, whose center quad inputs carry the balance capacitors and whose LO has no skew. On dff5f68 the chain reads HR3 of 47.7 and 54.6 dB and HR5 of 52.6 and 58.1 dB at mid-code at ss_hot_bcs and ff_cold_wcs. Its output at IF bins 1 and 4 reads 72.5 dB below the wanted tone on Q at ss_hot_bcs against the 75 dB of `settle_floor` (74.5 dB on af00769), and 80.3 dB at ff_cold_wcs. Eight candidates for the gain are recorded in the design failures (Transconductors and quads), and none was taken.
+The last five rows were run later (`signoff sim crossings/cherm_crossings.toml chain`, 2026-12-20): three on the cells of commit af00769, and two on those of commit dff5f68, whose outer paths carry 51 and 38 fingers, whose center quad inputs carry the balance capacitors and whose LO has no skew. On dff5f68 the chain reads HR3 of 47.7 and 54.6 dB and HR5 of 52.6 and 58.1 dB at mid-code at ss_hot_bcs and ff_cold_wcs. Its output at IF bins 1 and 4 reads 72.5 dB below the wanted tone on Q at ss_hot_bcs against the 75 dB of `settle_floor` (74.5 dB on af00769), and 80.3 dB at ff_cold_wcs. Eight candidates for the gain are recorded in the design failures (Transconductors and quads), and none was taken. The last row is the first window of a 387 ns chain run on the cells of commit 42d901b, whose TIA feedback resistors are 4 um wide (a development deck beside the chain bench that also saves the slow nodes, 2026-12-21). Its first window repeats the chain bench at ss_hot exactly (CG 19.544 dB, floor 75.40 dB on Q, against the CI run of that commit), and at ss_hot_bcs it reads HR3 of 47.6 dB and HR5 of 52.6 dB at mid-code and 72.5 dB at bins 1 and 4 on Q. Its chain CPU time was not taken (ngspice gives wall time, and its CPU line was not printed).
 
 ## Open cases and proposed fixes
 

@@ -57,32 +57,32 @@ The trim register (`rtl/cherm_trim.sv`) drives the 20 trim pins and RST from a s
 
 ## Electrical characteristics
 
-The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit dff5f68 (2026-12-20), in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
+The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 42d901b (2026-12-21), in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.51 | 21.56 | 22.75 | dB | extracted core |
+| conversion gain, RF pins to I or Q | wanted tone at fLO + 10.9 MHz | 19.54 | 21.56 | 22.72 | dB | extracted core |
 | switched model against transistor conversion gain | 32-cycle chain run at 5 ps, I and Q | 0.004 | 0.004 | 0.010 | dB | model |
-| switched model against transistor third residual | the same run, difference below the wanted tone | 62.85 | 65.42 | 68.74 | dB | model |
-| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 51.1 | 63.8 | 63.8 | dB | extracted core |
-| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 50.9 | 58.1 | 66.7 | dB | extracted core |
+| switched model against transistor third residual | the same run, difference below the wanted tone | 62.86 | 65.43 | 68.75 | dB | model |
+| HR3, mid-code, no mismatch | tone at 3 fLO + 16.4 MHz, lower of I and Q | 51.0 | 64.6 | 64.6 | dB | extracted core |
+| HR5, mid-code, no mismatch | tone at 5 fLO + 27.3 MHz, lower of I and Q | 50.9 | 57.8 | 66.5 | dB | extracted core |
 | HR7, no mismatch | tone at 7 fLO + 8 bins, fLO 0.15 to 0.35 GHz, tt | 16.93 | 17.19 | 17.19 | dB | extracted core, `lo_range` on commit dff5f68 |
 | HR9, no mismatch | tone at 9 fLO + 10 bins, the same runs | 18.98 | 19.45 | 19.45 | dB | extracted core, `lo_range` on commit dff5f68 |
-| HR3, mid-code | ten mismatch samples at tt | 48.78 | | 59.77 | dB | extracted core |
-| HR5, mid-code | ten mismatch samples at tt | 48.11 | | 55.84 | dB | extracted core |
-| HR3 after trim | ten mismatch samples at tt, codes from the step table | 55.89 | | 66.02 | dB | extracted core |
-| HR5 after trim | ten mismatch samples at tt | 46.12 | | 57.43 | dB | extracted core |
-| image rejection after trim | ten mismatch samples at tt | 39.99 | | 57.89 | dB | extracted core |
-| image rejection, no mismatch | wanted tone | 78.9 | 91.4 | | dB | extracted core |
-| HR3 after trim over 200 mismatch draws | tt, worst and median, finger sigma 4.66% | 52.04 | 59.54 | | dB | model |
-| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.53 | +2.24 | +3.88 | dBm | model |
+| HR3, mid-code | ten mismatch samples at tt | 49.17 | | 56.09 | dB | extracted core |
+| HR5, mid-code | ten mismatch samples at tt | 48.67 | | 57.08 | dB | extracted core |
+| HR3 after trim | ten mismatch samples at tt, codes from the step table | 57.04 | | 69.28 | dB | extracted core |
+| HR5 after trim | ten mismatch samples at tt | 46.61 | | 62.86 | dB | extracted core |
+| image rejection after trim | ten mismatch samples at tt | 42.23 | | 56.54 | dB | extracted core |
+| image rejection, no mismatch | wanted tone | 78.9 | 95.3 | | dB | extracted core |
+| HR3 after trim over 200 mismatch draws | tt, worst and median, finger sigma 4.66% | 52.02 | 59.41 | | dB | model |
+| in-band IIP3 | tones at fLO + 21.9 and + 32.8 MHz, into 100 ohm differential | -1.56 | +2.24 | +3.92 | dBm | model |
 | in-band IIP3, check | the same tones at -33 dBm each, tt | | +0.41 on I, +0.54 on Q | | dBm | extracted core, commit cc05353 |
 | DSB noise figure at 1 MHz IF, estimate | .noise at frozen switch phases, flicker included | 8.12 | 9.19 | 11.36 | dB | extracted core |
 | supply power | fLO 0.35 GHz, whole mixer | 9.38 | 15.67 | 20.36 | mW | extracted core |
-| TIA differential loop phase margin | loaded by a quadrature and the output RC | 60.5 | 64.8 | 69.8 | deg | TIA schematic |
+| TIA differential loop phase margin | loaded by a quadrature and the output RC | 60.4 | 64.8 | 69.8 | deg | TIA schematic |
 | TIA common-mode loop phase margin | same | 68.5 | 72.2 | 74.9 | deg | TIA schematic |
-| TIA transimpedance at DC, differential | | 3.60 | 3.99 | 4.40 | kohm | TIA schematic |
-| TIA IF corner (-3 dB) | | 73.8 | 100.6 | 127.6 | MHz | TIA schematic |
+| TIA transimpedance at DC, differential | | 3.58 | 3.99 | 4.41 | kohm | TIA schematic |
+| TIA IF corner (-3 dB) | | 73.5 | 100.6 | 128.2 | MHz | TIA schematic |
 | IF response at 10.9 MHz, relative to DC | | -0.055 | -0.035 | +0.005 | dB | TIA schematic |
 | bias start-up from a 100 ns supply ramp | transconductor finger current within 1% | 1.22 | 1.39 | 1.56 | us | bias schematic |
 | TIA output common mode against VCM after start-up | worst of both TIAs after a 100 ns and a 10 us supply ramp | 0.87 | 1.72 | 15.60 | mV | TIA and bias schematics |
@@ -90,9 +90,9 @@ The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 
 | LO duty cycle at the switch gates | 2.8 GHz clock | 48.65 | 49.32 | 49.64 | % | LO schematic, commit 6a066ed |
 | LO phase skew at the switch gates | 2.8 GHz clock | 0.11 | 0.12 | 1.23 | ps | LO schematic, commit 6a066ed |
 
-The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The mismatch rows are pessimistic for the large finger groups, because the kit's mismatch model draws the width and length offsets once for each device instance whatever its finger count, so a 51-finger group carries the 1.5% length error of a single finger, on the schematic and on the merged extraction alike. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit 6a066ed (2026-12-20). The skew of 1.23 ps is the single-ended rise of the 90-degree phase at ss_cold, while the differential crossings at the switch gates sit within 0.51 ps of their ideal spacing at every corner. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened, the TIA's output sources made smaller and the paths re-weighted), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt. The third residual of the switched model agrees with its own chain run within 62.85 dB, so the model predicts the rejection at mid-code within about a quarter of a trim step.
+The rows of the noise figure, the TIA, the start-up and the LO carry the extracted core as their load. The mismatch rows are pessimistic for the large finger groups, because the kit's mismatch model draws the width and length offsets once for each device instance whatever its finger count. The trim bench splits the merged transconductor devices into groups of at most 16 fingers, and each group still carries the 1.5% length error of a single finger. The LO duty cycle and skew come from `signoff sim signoff/cherm.toml lo_timing` at the four corners on the LO cell of commit 6a066ed (2026-12-20). The skew of 1.23 ps is the single-ended rise of the 90-degree phase at ss_cold, while the differential crossings at the switch gates sit within 0.51 ps of their ideal spacing at every corner. The two-tone check is the `two_tone` bench at tt (2026-12-20, on the cells of commit cc05353, before the LO pull-up was widened, the TIA's output sources made smaller and the paths re-weighted), read at the lower third-order product on bin 2. On those cells the model read +1.81 dBm at tt. The third residual of the switched model agrees with its own chain run within 62.86 dB, so the model predicts the rejection at mid-code within about a quarter of a trim step.
 
-The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 55.74 dB, so each slice's own error, which the solver does not know, holds it under 55 dB. The model's IIP3 meets the -5 dBm stretch goal at every corner. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
+The model's HR3 over 200 draws misses the specification's 55 dB stretch goal. With exact trim slices the worst draw reads 55.67 dB, so each slice's own error, which the solver does not know, holds it under 55 dB. The model's IIP3 meets the -5 dBm stretch goal at every corner. Its TIA coefficient comes from two IF tones at the TIA's inputs, because the TIA's loop gain falls from 41 dB at DC to 14.5 dB at 27.3 MHz.
 
 ## Trimming
 
@@ -120,7 +120,7 @@ Generated by `doc/trim_steps.py` from the model bench of commit 14d0012 at the f
 
 A frame is 20 bits, shifted in MSB first in the order I early, I late, Q early, Q late, so the first bit is TRIM_I_EARLY4 and the last is TRIM_Q_LATE0. Change SDATA and SLOAD between 0.5 and 5 ns after a rising edge of SCLK. The register samples SLOAD on the next rising edge, and when it is high it loads all 20 outputs together and does not shift, so the pins stay static while a frame is shifted in. The first load after reset releases RST.
 
-The nominal mixer at tt and fLO 0.35 GHz keeps mid-code (`lo_range` at tt on commit dff5f68, 2026-12-20), and the ten mismatch samples of the CI run trim to within two steps of it. For example, a sample that trims to early 17 and late 15 on I and on Q takes the words 10001 and 01111 and the frame 10001 01111 10001 01111, so you shift in 0x8BE2F.
+The nominal mixer at fLO 0.35 GHz trims to mid-code at tt and to within one step of it at the other corners (early 16 with late 17 at ss_hot and ss_cold, late 15 at ff_cold, solved from the nominal chain runs of the CI run of commit 42d901b by `doc/nominal_codes.py`), and the ten mismatch samples of that run trim to within two steps of it. Each step also moves the quadrature's gain by about 0.55%, because a path's third-harmonic current is a third of its fundamental, so I and Q trimmed to different codes differ in gain: the ten samples read 42.2 dB of image rejection after trim at worst, against 46.9 dB at mid-code. For example, a sample that trims to early 17 and late 15 on I and on Q takes the words 10001 and 01111 and the frame 10001 01111 10001 01111, so you shift in 0x8BE2F.
 
 | code | early word | late word | frame |
 |---|---|---|---|

@@ -157,7 +157,9 @@ The remainder stays open with its cause. The trim removes it on every sample, an
 2. Feedback resistors of 4 x 30.94 um, 16 times the area at the same 2.02 kohm. The TIA part fell from 0.72% to 0.17% (200 seeds). `tia_loop` and `tia_ac` met every row at the four corners and at sf_1v08_hot, sf_1v08_cold, ss_hot_bcs and ss_cold_bcs, with margins within 0.1 degree of the 1 um resistor at the four corners and 58.0 degrees at ss_cold_bcs against 59.1 (`signoff sim`, 2026-12-21). Taken.
 3. The trim bench's mismatch samples with the transconductor devices split into groups of at most 16 fingers. The kit draws the width and length offsets once for each instance (finding DR33 of the design review), and the merged extraction makes each path's fixed fingers one instance. The frozen-LO bench read the RF part at 0.555% with the merged devices, 0.350% with the devices on the RAW outputs split into groups of at most 16 fingers, 0.322% with every device of the core so split, and 0.233% with one instance a finger (2012 devices a core). One mid-code chain run at tt took 584 CPU-s merged and 753 CPU-s with the whole core split (ngspice batch runs of sample 6's deck, 2026-12-21), so the bench splits only the 52 transconductor devices, into 92. This changes what the samples draw, not the circuit, and the samples stay pessimistic, since a group of 16 fingers still carries one finger's length offset.
 
-The figures of attempts 2 and 3 together come from the CI run named in the README and in the `irr_post_samples` row of `signoff/pending`.
+The CI run of commit 42d901b, which carries attempts 2 and 3, read IRR of 46.93 to 59.29 dB at mid-code and 42.23 to 56.54 dB after trim, with HR3 after trim of 57.04 dB or more. The choice of attempt 1 on that run's samples (steps fitted again: 0.54% at -42 degrees and 0.55% at +50 degrees) predicts 43.3 dB if each quadrature keeps a predicted HR3 of 57 dB and 46.9 dB at 55 dB. What is left is the trim's own cost. A path's third-harmonic current is a third of its fundamental, so each quadrature's correction of its third residual r moves its gain by about 3|r| (a step moves the gain by 0.54 and 0.55% and the residual by 1.76e-3 and 1.96e-3 at tt), and the I and Q residuals of a sample differ. Sample 5 read 56.3 dB at mid-code and 45.2 dB after its I codes moved to early 17, late 16 and its Q codes to 15, 17. Holding 50 dB after trim needs the two residuals within about 0.2% of the wanted tone, about 56 dB of HR3 at mid-code on every sample, or a gain trim between I and Q, which the outer-path trim does not give. The row stays on `signoff/pending` as `irr_post_samples`.
+
+**Guard bin 1 reads the tones' third-order products.** `settle_floor` read 75.4 dB on Q at ss_hot in the CI run of commit 42d901b, 0.4 dB over its limit, and 72.5 dB at the crossed corner ss_hot_bcs, which had been taken for a node still settling on the Q side. A development copy of the chain deck run to 387 ns, with the bias, common-mode, gate-bias and quad-input nodes saved (`signoff sim` on the cells of that commit, 2026-12-21, 780 s of wall time at ss_hot_bcs), showed otherwise. Its first window repeats the chain bench (CG 19.544 dB and 75.40 dB on Q at ss_hot), and a window from 203.5 ns reads 75.5 dB on Q at ss_hot and 71.9 dB at ss_hot_bcs; the mean of every saved node moves by 0.2 mV or less between the two halves of the first window. Bin 1 sets the figure, and bin 4 rises by 6 to 8 dB in the later window. Runs to 203.5 ns at ss_hot_bcs with the harmonic tones removed read 83.7 dB at bin 1 and 85.2 dB at bin 4 on Q with the wanted tone alone (82.5 and 84.6 dB at ss_hot), and 75.7 dB at bin 1 with the wanted and third tones. So the reading is the bench's own RF third-order products: 2 f1 - f3 falls one bin under fLO and 2 f3 - f5 one bin over it, and both convert to IF bin 1. The bin plan checks the products that land on a tone's bin, not on a guard bin. The row keeps them in its reading, and `crossing_floor_ss_hot_bcs` in `signoff/pending` holds the crossed corner.
 
 ## Drawn core
 
