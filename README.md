@@ -17,7 +17,7 @@ Cherm is a harmonic-rejection I/Q downconversion mixer on IHP SG13G2 (1.2 V) for
 
 ## How it works
 
-The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers, and the early and late paths have 51 and 38 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 67 and 54 fingers and one code step is 1/67 or 1/54 of the path. The outer paths stand 7 fingers over and 6 under the 12-unit weight, and each center quad input carries 44 fF to ground, so that the charge which the paths' capacitance shares with the summing node at every LO edge cancels at the third and fifth harmonics (Model). The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
+The RF input drives six inverter transconductors built from identical fingers at L = 0.13 um (one unit slice is 5 fingers). The center path has 85 fingers, and the early and late paths have 51 and 38 fixed fingers plus binary trim slices of 1, 2, 4, 8 and 16 fingers, so mid-code 10000 gives 67 and 54 fingers and one code step is 1/67 or 1/54 of the path. The outer paths stand 7 fingers over and 6 under the 12-unit weight, and each center quad input carries 44 fF to ground, so that the charge which the paths' capacitance shares with the summing node at every LO edge cancels at the third and fifth harmonics (Model). The PMOS gates take VBP from the constant-gm bias, so every finger current is mirrored from one reference whose resistor matches the TIA feedback resistor. Each transconductor is AC-coupled to its own passive NMOS quad, and the three quads of a quadrature sum their currents into a fully differential two-stage Miller TIA with R_F = 2 kohm, drawn 4 um wide so that the two TIAs add only about 0.17% (sigma) to the gain mismatch between I and Q. A Johnson counter on the 8 fLO clock gives the eight LO phases, retimed by eight equal flip-flops and buffered per quad. Its first stage takes D0 = NOR(Q3, Q2 AND NOT Q1), so every power-up state joins the valid cycle within five clocks.
 
 Each quadrature is one cell, `cherm_quadrature`, around a leaf cell `cherm_core` that holds every transistor of its three transconductors and three quads. The same core serves I and Q. The coupling capacitors, the gate-bias resistors and the quad-input resistors stay in the schematic parent. The core is drawn by `layout/cherm_core.tcl` as a compact array of multi-finger devices, two P tiers over two N tiers that hold the same slots in reverse order, so that every group's input centroid falls on the array centre. Its output nets carry under 30 fF of wiring each, because every femtofarad there costs third-harmonic rejection through the shared summing node. Every bench that a row uses and that holds the core simulates its extraction, with Magic's parallel fingers merged back into the schematic's devices (`make extract`). The quad inputs are held at the output common mode of their own TIA through 100 kohm (outer) and 71 kohm (center) of rppd, which meets 40 kohm from each TIA output. No DC current flows there, so the operating point starts them where they run even where the TIA settles off VCM.
 
@@ -68,7 +68,7 @@ In the same run the bench simulates the chain for 32 LO cycles at mid-code with 
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 42d901b (`.ci/run` with an empty HOME, 2026-12-21, 06:47 to 07:37 UTC), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught, and `signoff/cherm_core.toml` SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught. pytest passed 129 cases, `.ci/run` exited with 0, and `make test` took 2966 s of wall time on eight cores with no other simulation on the machine. What is still open is listed in `signoff/pending`, which the run printed after the verdicts. The commits after 42d901b change no cell or bench: they add `doc/nominal_codes.py` and its test, change the comment and the text of the `settle_floor` row in `signoff/cherm.toml` (not its figure or limit), and change documents and the text of `signoff/pending`.
+The figures below come from the CI run on a clean clone of commit 9a364d1 (`.ci/run` with HOME set to a new empty folder, 2026-12-21, 08:11 to 09:00 UTC), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught, and `signoff/cherm_core.toml` SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught. pytest passed 131 cases, `.ci/run` exited with 0, and `make test` took 2891 s of wall time on eight cores with no other simulation on the machine. What is still open is listed in `signoff/pending`, which the run printed after the verdicts. The CI run of commit 42d901b, the last commit that changed a cell or a bench (with HOME unset, so that `.ci/run` used `/tmp/cherm-home`, which held shell histories and tool settings of earlier runs, 06:47 to 07:37 UTC), passed alike and printed the same 129 figures to the last digit. Commit 9a364d1 added `doc/nominal_codes.py` and its test and changed the comment and text of the `settle_floor` row (not its figure or limit), documents and `signoff/pending`, and the commits after it change only documents and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -120,24 +120,24 @@ The drawn core is DRC clean and matches LVS, with 1.96 pF of wiring in an array 
 
 ### Simulation time
 
-`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit 42d901b printed:
+`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit 9a364d1 printed:
 
 | bench | runs | CPU-s | longest run (CPU-s) | time points |
 |---|---|---|---|---|
-| trim, two chain runs a sample | 10 | 11,754 | 1334 | 461,097 |
-| model, with a 32-cycle chain run at 5 ps | 4 | 3170 | 823 | |
-| chain | 4 | 2032 | 643 | 97,109 |
-| lo_recovery | 4 | 1361 | 404 | |
-| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1183 | 358 | 53,449 |
-| noise | 4 | 368 | 98 | |
-| startup | 4 | 175 | 45 | |
-| flow | 1 | 116 | 116 | |
-| tia_loop, with the fault's reruns | 8 | 27 | 4 | |
-| tia_ac, with the fault's reruns | 8 | 15 | 2 | |
-| logic, with the fault's rerun | 2 | 2 | 1 | |
-| total | | 20,203 | | |
+| trim, two chain runs a sample | 10 | 12,447 | 1404 | 461,097 |
+| model, with a 32-cycle chain run at 5 ps | 4 | 2450 | 644 | |
+| chain | 4 | 2393 | 753 | 97,109 |
+| lo_recovery | 4 | 1095 | 318 | |
+| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 997 | 319 | 53,449 |
+| noise | 4 | 335 | 87 | |
+| startup | 4 | 162 | 43 | |
+| flow | 1 | 87 | 87 | |
+| tia_loop, with the fault's reruns | 8 | 21 | 3 | |
+| tia_ac, with the fault's reruns | 8 | 11 | 2 | |
+| logic, with the fault's rerun | 2 | 1 | 1 | |
+| total | | 19,999 | | |
 
-No other simulation shared the machine during that run. A trim sample took 1102 to 1334 CPU-seconds, with its transconductor devices in groups of at most 16 fingers, which cost about 14% more than the merged devices (a mid-code chain run at tt read 584 CPU-seconds merged and 753 with every device of the core split, 2026-12-21). The CI run of commit dff5f68 read 26,825 CPU-seconds in all with up to five other simulations on the machine, and the same work reads about 40% more CPU time under that load. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1334 CPU-seconds a sample.
+No other simulation shared the machine during that run, and the run of commit 42d901b read 20,203 CPU-seconds for the same work. A trim sample took 1102 to 1404 CPU-seconds, with its transconductor devices in groups of at most 16 fingers, which cost about 14% more than the merged devices (a mid-code chain run at tt read 584 CPU-seconds merged and 753 with every device of the core split, 2026-12-21). The CI run of commit dff5f68 read 26,825 CPU-seconds in all with up to five other simulations on the machine, and the same work reads about 40% more CPU time under that load. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1404 CPU-seconds a sample.
 
 ## Design records
 
