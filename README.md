@@ -91,7 +91,7 @@ The figures below come from the CI run on a clean clone of commit 9a364d1 (`.ci/
 | settle_floor, chain output at bins 1 and 4 (dB) | 75 or more | extracted core | 83.8 (+8.8) | 75.4 (+0.4) | 82.3 (+7.3) | 84.1 (+9.1) |
 | cg_core, CG through the extracted core (dB), `signoff/cherm_core.toml` | 18 to 24 | extracted core | 21.56 (+1.56) | 19.55 (+1.55) | 20.39 (+2.39) | 22.72 (+1.28) |
 
-The nominal chain at mid-code, without mismatch, reads HR3 of 64.6, 51.0, 53.4 and 52.7 dB and HR5 of 57.8, 51.4, 50.9 and 66.5 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before the design of issue 14, so the rejection at mid-code comes from the design. Solved from those runs' waveforms with the trim's solver and step table (`doc/nominal_codes.py` on the run's folder), the nominal codes are early 16 and late 16 at tt, 16 and 17 at ss_hot and ss_cold, and 16 and 15 at ff_cold, on I and on Q, so within one step of mid-code at every corner. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.86 dB and its fifth within 66.94 dB at every corner. The fifth residual's difference has no row of its own. The step table comes from the model bench of commit 14d0012, and the fresh block data of this run move its steps by 0.02% and 0.01 degree at most. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
+The nominal chain at mid-code, without mismatch, reads HR3 of 64.6, 51.0, 53.4 and 52.7 dB and HR5 of 57.8, 51.4, 50.9 and 66.5 dB at tt, ss_hot, ss_cold and ff_cold (lower of I and Q), against 34.1 and 44.0 dB at tt before the outer paths were re-weighted and the center quad inputs given their balance capacitors (Design failures, Third-harmonic error at mid-code), so the rejection at mid-code comes from the design. Solved from those runs' waveforms with the trim's solver and step table (`doc/nominal_codes.py` on the run's folder), the nominal codes are early 16 and late 16 at tt, 16 and 17 at ss_hot and ss_cold, and 16 and 15 at ff_cold, on I and on Q, so within one step of mid-code at every corner. The switched model's own 32-cycle chain run at 5 ps agrees with its complex third residual within 62.86 dB and its fifth within 66.94 dB at every corner. The fifth residual's difference has no row of its own. The step table comes from the model bench of commit 14d0012, and the fresh block data of this run move its steps by 0.02% and 0.01 degree at most. `settle_floor` keeps only 0.4 dB at ss_hot on the Q output, where the CI run of commit 589d3b6 read 79.0 dB, and the crossed corner ss_hot_bcs misses it (`crossing_floor_ss_hot_bcs`).
 
 The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
@@ -105,7 +105,7 @@ The ten fixed-seed mismatch samples at tt, on the extracted core, give:
 
 The kit's mismatch model draws the width and length offsets (4 nm and 2 nm) once for each device instance whatever its finger count, while the threshold and mobility terms scale with the gate area, and the merged extraction makes each path's fixed fingers one instance. The trim bench therefore splits the 52 transconductor devices of each merged core into 92 parallel groups of at most 16 fingers, whose sizes add up to the merged devices'. A group of 16 fingers still carries one finger's 1.5% length error, so these ten samples stay pessimistic: in a frozen-LO bench of the two quadratures (200 seeds at tt, design runs, 2026-12-21) the Q/I gain ratio of the transconductors and quads reads a sigma of 0.555% with the merged devices, 0.350% with the groups of the trim bench and 0.233% with one instance a finger (Design failures, Image rejection after trim).
 
-The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 14 and 17 on the early paths and between 14 and 18 on the late paths, within two steps of mid-code (16). The aims of issue 14 for the ten samples, HR3 of 40 dB or more at mid-code, 55 dB or more after trim and HR5 of 45 dB or more after trim, are met, and IRR after trim misses its 50 dB aim (`irr_post_samples`): it reads 46.93 to 59.29 dB at mid-code and 42.23 to 56.54 dB after trim, because each quadrature's codes correct its own third residual and one code step moves the quadrature's gain by about 0.55%. The feedback resistors of this version (4 x 30.94 um) and the trim bench's finger groups raised the worst sample at mid-code from 41.45 dB (CI run of commit dff5f68). The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation, and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
+The trim used two chain runs on every sample, clipped no code and needed no refine step. Its codes lie between 14 and 17 on the early paths and between 14 and 18 on the late paths, within two steps of mid-code (16). The design aims for the ten samples, HR3 of 40 dB or more at mid-code, 55 dB or more after trim and HR5 of 45 dB or more after trim, are met, and IRR after trim misses its 50 dB aim (`irr_post_samples`): it reads 46.93 to 59.29 dB at mid-code and 42.23 to 56.54 dB after trim, because each quadrature's codes correct its own third residual and one code step moves the quadrature's gain by about 0.55%. The feedback resistors of this version (4 x 30.94 um) and the trim bench's finger groups raised the worst sample at mid-code from 41.45 dB (CI run of commit dff5f68). The noise figure is an estimate from `.noise` at frozen switch phases, folded over the odd LO harmonics, with the OTA's noise gain taken from the source admittance that the quads present in operation, and is printed as one. The counter reaches the valid cycle from every invalid state, and the slowest states, 1001 and 1101, take the five clocks that the limit allows.
 
 The model's stretch row for HR3 after trim over 200 draws reads 52.02 dB at tt, against 55 dB, with the finger sigma scaled from the kit's 3.47% to 4.66%, so that the model's codes spread by 0.61 steps as the transistor samples' codes did (0.68 steps in the CI run of commit 589d3b6), and 51.98 dB at the kit's sigma. Its median is 59.41 dB, and 55.67 dB with exact slices, so each slice's own error is what holds it under 55 dB. HR5 and IRR after trim read 52.08 and 36.69 dB at worst, and no code clipped. The trim register's rows are all met: no failed check in the testbench, no unknown output after reset, setup slack of 8.75 and 9.47 ns and hold slack of 0.361 and 0.122 ns at the slow and fast corners with the 5% derate, and no routing or antenna violation. One TIA draws 2.35, 1.92, 1.17 and 2.93 mW at the four corners (`tia_ac`).
 

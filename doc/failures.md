@@ -151,7 +151,7 @@ The remainder stays open with its cause. The trim removes it on every sample, an
 2. Less path capacitance. Without the coupling capacitors' plates and routing the model read 36.5 dB. Two thirds of the rest is the transconductors' own drain and wiring capacitance and the switches' junctions, which no layout change removes.
 3. Centred weights. The trim had spent seven steps on the error (nominal codes early 23, late 9). With 51 and 37 fixed fingers, so that mid-code stands where those codes stood, the drawn and extracted core read 53.9 dB of HR3 and only 44.6 dB of HR5 in the model, because a weight difference between the outer paths moves the fifth residual too. The design keeps these weights and adds 50 fF to each center quad input, which the model found to null both residuals at tt together with the new weights (HR3 57.0 dB, HR5 55.8 dB). The nominal chain then read HR3 of 52.2 dB and HR5 of 57.3 dB at tt (`chain` at tt, 2026-12-20, 648 CPU-s). The model read 45.1 and 45.8 dB at ss_hot and ss_cold, where the LO's center lines switched about 3 ps ahead of the outer lines, and 62.9 dB at ff_cold. With that skew removed (LO generator) it read 46.2 and 47.6 dB, because the slower LO edges and the summing node at the slow corners move the residual as well. The late path then took one finger more (38), which centres the residual between the slow and the fast corners and read 62.0, 50.9, 53.5 and 51.0 dB of HR3 and 62.8, 53.4, 52.5 and 66.4 dB of HR5 at tt, ss_hot, ss_cold and ff_cold in the model (with the finger added to the block data of 37, a design script). The chain on those cells read 62.5, 49.7, 52.1 and 52.8 dB of HR3 and 60.5, 52.8, 52.0 and 72.0 dB of HR5 (`chain` at the four corners, 2026-12-20), and the model's own 5 ps chain run read 49.7 dB at ss_hot as well. The balance capacitors were then cut from 50 to 44 fF, which the model's sensitivity puts at about 51 dB of HR3 at ss_hot and 51 dB of HR5 at ss_cold. At 0.15 GHz it reads 47.2 dB at mid-code, against 34.6 dB before the change, so the error and the balance that cancels it at 0.35 GHz do not move alike with the LO frequency.
 
-**Image rejection after trim under 50 dB on the mismatch samples, three attempts.** The ten samples at tt of the CI run of commit dff5f68 read IRR of 41.45 to 65.35 dB at mid-code and 39.99 to 57.89 dB after trim, against the issue's aim of 50 dB (the locked row asks 30 dB). The error is of gain, not phase: at sample 3 the Q output stood 1.64% under the I output and 0.21 degrees off 90. A frozen-LO bench split it by block (design runs on the cells of that commit, 2026-12-21, 200 seeds at tt each, about 2 CPU-s a seed): two quadratures and their TIAs on one bias with the LO held on one half, read once at 350 MHz from the RF pins into summing nodes held at VCM and once at IF bin 2 from a current at the TIA inputs. The sigma of the Q/I gain ratio was 0.555% for the transconductors and quads and 0.72% for the two TIAs, and 0.02 to 0.05 degrees of phase. With the MOS mismatch alone the RF part read 0.545%, so the transistors carry it. A run of 200 rppd bodies read 0.68% for one feedback resistor of 1 x 7.6 um, 0.30% at 2 x 15.2 um and 0.15% at 4 x 30.4 um. The attempts:
+**Image rejection after trim under 50 dB on the mismatch samples, three attempts.** The ten samples at tt of the CI run of commit dff5f68 read IRR of 41.45 to 65.35 dB at mid-code and 39.99 to 57.89 dB after trim, against the design aim of 50 dB (the locked row asks 30 dB). The error is of gain, not phase: at sample 3 the Q output stood 1.64% under the I output and 0.21 degrees off 90. A frozen-LO bench split it by block (design runs on the cells of that commit, 2026-12-21, 200 seeds at tt each, about 2 CPU-s a seed): two quadratures and their TIAs on one bias with the LO held on one half, read once at 350 MHz from the RF pins into summing nodes held at VCM and once at IF bin 2 from a current at the TIA inputs. The sigma of the Q/I gain ratio was 0.555% for the transconductors and quads and 0.72% for the two TIAs, and 0.02 to 0.05 degrees of phase. With the MOS mismatch alone the RF part read 0.545%, so the transistors carry it. A run of 200 rppd bodies read 0.68% for one feedback resistor of 1 x 7.6 um, 0.30% at 2 x 15.2 um and 0.15% at 4 x 30.4 um. The attempts:
 
 1. A trim that picks, among the lattice points next to each quadrature's solution, the pair with the best predicted image rejection. The wanted tone's change for one code step, fitted from the mid-code and trimmed runs of the same ten samples, is 0.59% at -41 degrees for an early step and 0.51% at +44 degrees for a late step. On those samples' waveforms the choice predicts a worst IRR of 44.4 dB if each quadrature keeps a predicted HR3 of 57 dB, and 41.7 dB at 58 dB (a design script on the run's files, no new simulation). A code step moves the gain by about half a percent and the third residual by about a step together, so the trim cannot correct the I/Q gain without spending HR3, and the choice was not taken.
 2. Feedback resistors of 4 x 30.94 um, 16 times the area at the same 2.02 kohm. The TIA part fell from 0.72% to 0.17% (200 seeds). `tia_loop` and `tia_ac` met every row at the four corners and at sf_1v08_hot, sf_1v08_cold, ss_hot_bcs and ss_cold_bcs, with margins within 0.1 degree of the 1 um resistor at the four corners and 58.0 degrees at ss_cold_bcs against 59.1 (`signoff sim`, 2026-12-21). Taken.
