@@ -68,7 +68,7 @@ In the same run the bench simulates the chain for 32 LO cycles at mid-code with 
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 9a364d1 (`.ci/run` with HOME set to a new empty folder, 2026-12-21, 08:11 to 09:00 UTC), with each figure's margin to its limit in parentheses. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items and its three planted faults caught, and `signoff/cherm_core.toml` SIGNOFF PASS with DRC, LVS, extraction, its 2 spec items and the layout fault caught. pytest passed 131 cases, `.ci/run` exited with 0, and `make test` took 2891 s of wall time on eight cores with no other simulation on the machine. What is still open is listed in `signoff/pending`, which the run printed after the verdicts. The CI run of commit 42d901b, the last commit that changed a cell or a bench (with HOME unset, so that `.ci/run` used `/tmp/cherm-home`, which held shell histories and tool settings of earlier runs, 06:47 to 07:37 UTC), passed alike and printed the same 129 figures to the last digit. Commit 9a364d1 added `doc/nominal_codes.py` and its test and changed the comment and text of the `settle_floor` row (not its figure or limit), documents and `signoff/pending`, and the commits after it change only documents and the text of `signoff/pending`.
+The figures below come from the CI run on a clean clone of commit 068c374 (`bash .ci/run` in `/work/clean` beside the project, with HOME set to a new empty folder, 2026-12-21, 09:03 to 10:04 UTC), with each figure's margin to its limit in parentheses and the "from" column saying whether it comes from the extracted core, a schematic or the model. Every row of `signoff/cherm.toml` that simulates the quadrature core ran on its extraction (the merged netlist of `make extract`), the coupling network and the bias, LO generator and TIAs on their schematics, with the estimated wire loads that `top_wiring` in `signoff/pending` names. `signoff/cherm.toml` ended SIGNOFF PASS with 31 of 31 spec items, the locked limits compared and its three planted faults caught, and `signoff/cherm_core.toml` SIGNOFF PASS with DRC, LVS, extraction, the locked limits, its 2 spec items and the layout fault caught. pytest passed 131 cases, `.ci/run` exited with 0, and `make test` took 3630 s of wall time on eight cores. What is still open is listed in `signoff/pending`, which the run printed after the verdicts. The CI runs of commits 42d901b (the last commit that changed a cell or a bench) and 9a364d1 passed alike and printed the same 129 figures to the last digit; the commits after 42d901b add `doc/nominal_codes.py` and its test, change the comment and text of the `settle_floor` row (not its figure or limit), and change documents and the text of `signoff/pending`.
 
 | row | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -120,24 +120,24 @@ The drawn core is DRC clean and matches LVS, with 1.96 pF of wiring in an array 
 
 ### Simulation time
 
-`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit 9a364d1 printed:
+`make test` ends by printing the CPU time of every run, which each bench prints itself: the simulator's user and system time from its process status for a deck (ngspice's own usage report gives wall-clock time), and the process and its simulators for a command. The CI run of commit 068c374 printed:
 
 | bench | runs | CPU-s | longest run (CPU-s) | time points |
 |---|---|---|---|---|
-| trim, two chain runs a sample | 10 | 12,447 | 1404 | 461,097 |
-| model, with a 32-cycle chain run at 5 ps | 4 | 2450 | 644 | |
-| chain | 4 | 2393 | 753 | 97,109 |
-| lo_recovery | 4 | 1095 | 318 | |
-| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 997 | 319 | 53,449 |
-| noise | 4 | 335 | 87 | |
-| startup | 4 | 162 | 43 | |
-| flow | 1 | 87 | 87 | |
-| tia_loop, with the fault's reruns | 8 | 21 | 3 | |
-| tia_ac, with the fault's reruns | 8 | 11 | 2 | |
-| logic, with the fault's rerun | 2 | 1 | 1 | |
-| total | | 19,999 | | |
+| trim, two chain runs a sample | 10 | 14,103 | 1444 | 461,097 |
+| model, with a 32-cycle chain run at 5 ps | 4 | 3149 | 843 | |
+| chain | 4 | 2668 | 870 | 97,109 |
+| core, 32 cycles, `signoff/cherm_core.toml` | 4 | 1571 | 490 | 53,449 |
+| lo_recovery | 4 | 1548 | 511 | |
+| noise | 4 | 412 | 125 | |
+| startup | 4 | 261 | 69 | |
+| flow | 1 | 109 | 109 | |
+| tia_loop, with the fault's reruns | 8 | 32 | 5 | |
+| tia_ac, with the fault's reruns | 8 | 17 | 3 | |
+| logic, with the fault's rerun | 2 | 2 | 1 | |
+| total | | 23,873 | | |
 
-No other simulation shared the machine during that run, and the run of commit 42d901b read 20,203 CPU-seconds for the same work. A trim sample took 1102 to 1404 CPU-seconds, with its transconductor devices in groups of at most 16 fingers, which cost about 14% more than the merged devices (a mid-code chain run at tt read 584 CPU-seconds merged and 753 with every device of the core split, 2026-12-21). The CI run of commit dff5f68 read 26,825 CPU-seconds in all with up to five other simulations on the machine, and the same work reads about 40% more CPU time under that load. The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, at up to 1404 CPU-seconds a sample.
+The machine's load average stood near 7 during that run, and the same work read 19,999 CPU-seconds in the CI run of commit 9a364d1 and 20,203 in that of commit 42d901b with no other simulation on the machine. A trim sample takes its transconductor devices in groups of at most 16 fingers, which cost about 14% more than the merged devices (a mid-code chain run at tt read 584 CPU-seconds merged and 753 with every device of the core split, 2026-12-21). The total stays over the 11,000 CPU-seconds that two cores finish in about 95 minutes (`chain_cpu` in `signoff/pending`). The longest bench is the trim, 14,103 CPU-seconds in all and up to 1444 CPU-seconds a sample.
 
 ## Design records
 

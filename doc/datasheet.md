@@ -57,7 +57,7 @@ The trim register (`rtl/cherm_trim.sv`) drives the 20 trim pins and RST from a s
 
 ## Electrical characteristics
 
-The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 9a364d1 (2026-12-21), which read the same figures as the run of commit 42d901b, the last to change a cell or a bench, in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
+The table gives the four corners of the sign-off: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, worst-case passives), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_cold (ff, 1.32 V, -20 C, best-case passives). Min and max are taken over those corners and typ is tt, unless a row names a mismatch run. Conditions are fLO 0.35 GHz and mid-code unless a row says otherwise. The source column says what each figure comes from. Transistor and model figures come from the CI run on a clean clone of commit 068c374 (2026-12-21), which read the same figures as the runs of commits 9a364d1 and 42d901b, the last to change a cell or a bench, in which every bench that holds the quadrature core simulated its extraction and the coupling network, bias, LO generator and TIAs their schematics with estimated wire loads, unless a row names another run.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
